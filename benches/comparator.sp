@@ -1,0 +1,227 @@
+comparator offset and decision time
+* =============================================================================
+* comparator.sp  Comparator offset ramp and decision times
+* =============================================================================
+
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* -----------------------------------------------------------------------------
+* Parameters
+* -----------------------------------------------------------------------------
+.param tper   = 6.6667n  $ 150 MHz
+.param cmlow  = 0.2      $ late decisions
+.param cmhigh = 0.6      $ decision 0
+.param rsrc   = 4k       $ CDAC-side source
+.param cdac   = 2.1p     $ one CDAC side
+* Stage 1 runs the offset ramps, stage 2 the decision edges.
+.param stage  = 1
+.param ramp   = {stage == 1 ? 1 : 0}
+.param edges  = {stage == 2 ? 1 : 0}
+* The clock period stretches in stage 2, so each edge stands alone.
+.param period = {stage == 2 ? 31*tper : tper}
+* Ramp at the source: start, step per cycle, cycles
+.param rstart = -16m
+.param rstep  = 4m
+.param rcount = 11
+.param tramp0 = {1.25*tper}
+.param tramp1 = {tramp0 + rcount*tper}
+.param rend   = {rstart + rcount*rstep}
+* Threshold bounds from the last ramp (flip edge and the edge before)
+.param thhigh = 0
+.param thlow  = 0
+.param vsmall = 0.88m    $ half an LSB
+.param vlarge = 55m      $ decision 0 tolerance
+.param d0     = {thlow - 5m}
+.param d1     = {thhigh + vsmall}
+.param d2     = {thlow - vsmall}
+.param d3     = {thhigh + vlarge}
+.param d4     = {thlow - vlarge}
+* Input steps fall a quarter cycle after each evaluation.
+.param ts1    = {1.25*tper}
+.param ts2    = {32.25*tper}
+.param ts3    = {63.25*tper}
+.param ts4    = {94.25*tper}
+.param tedge  = 0.1n
+
+* -----------------------------------------------------------------------------
+* Supplies
+* -----------------------------------------------------------------------------
+VDDA   vdda    0       {vdd}
+VDDL   vddl    0       {vdd}
+VSS    vss     0       0
+
+* -----------------------------------------------------------------------------
+* CMP_CLK through a kit buffer
+* -----------------------------------------------------------------------------
+VCLK   clksrc  vss     PULSE(0 {vdd} {tper/2} 80p 80p {tper/2-80p} {period})
+XCBUF  cmp_clk clksrc  vddl vss sg13g2_buf_2
+CWCLK  cmp_clk vss     2f    $ wire estimate
+
+* -----------------------------------------------------------------------------
+* Inputs
+* -----------------------------------------------------------------------------
+* Ramp and step sources in series; the one not selected sits at zero.
+VRP    srp     vss     PWL(0 {ramp*(cmlow+rstart/2)} {tramp0} {ramp*(cmlow+rstart/2)} {tramp1} {ramp*(cmlow+rend/2)})
+VRN    srn     vss     PWL(0 {ramp*(cmlow-rstart/2)} {tramp0} {ramp*(cmlow-rstart/2)} {tramp1} {ramp*(cmlow-rend/2)})
+VSP    ssp     srp     PWL(0 {edges*(cmlow+d0/2)}  {ts1} {edges*(cmlow+d0/2)}  {ts1+tedge} {edges*(cmlow+d1/2)}
++                          {ts2} {edges*(cmlow+d1/2)}  {ts2+tedge} {edges*(cmlow+d2/2)}
++                          {ts3} {edges*(cmlow+d2/2)}  {ts3+tedge} {edges*(cmhigh+d3/2)}
++                          {ts4} {edges*(cmhigh+d3/2)} {ts4+tedge} {edges*(cmhigh+d4/2)})
+VSN    ssn     srn     PWL(0 {edges*(cmlow-d0/2)}  {ts1} {edges*(cmlow-d0/2)}  {ts1+tedge} {edges*(cmlow-d1/2)}
++                          {ts2} {edges*(cmlow-d1/2)}  {ts2+tedge} {edges*(cmlow-d2/2)}
++                          {ts3} {edges*(cmlow-d2/2)}  {ts3+tedge} {edges*(cmhigh-d3/2)}
++                          {ts4} {edges*(cmhigh-d3/2)} {ts4+tedge} {edges*(cmhigh-d4/2)})
+RSP    ssp     inp     {rsrc}
+RSN    ssn     inn     {rsrc}
+CDP    inp     vss     {cdac}
+CDN    inn     vss     {cdac}
+
+* -----------------------------------------------------------------------------
+* Comparator and logic load
+* -----------------------------------------------------------------------------
+XCMP   inp inn cmp_clk q qb vdda vss comparator
+XLQ    qload   q       vddl vss sg13g2_buf_1
+XLQB   qbload  qb      vddl vss sg13g2_buf_1
+
+.control
+save v(cmp_clk) v(q) v(inp) v(inn) v(vdda) i(VDDA)
+let tper   = 6.6667e-9
+let tramp0 = 1.25*tper
+* Source-to-pin lag in cycles (rsrc times cdac), and bracket margin
+let lag    = 1.3
+let margin = 0.3e-3
+let found  = 0
+
+* -----------------------------------------------------------------------------
+* Ramps: 4 mV steps over +-16 mV, then 0.8 mV and 0.2 mV about each flip
+* -----------------------------------------------------------------------------
+let rstart = -16e-3
+let rstep  = 4e-3
+let rcount = 11
+foreach pass 1 2 3
+  alterparam stage  = 1
+  alterparam rstart = $&rstart
+  alterparam rstep  = $&rstep
+  alterparam rcount = $&rcount
+  reset
+  let tstop = (rcount + 1.05)*tper
+  tran 1n $&tstop
+  let vhalf = -1
+  meas tran vsupply find v(vdda) at=1n
+  let vhalf = vsupply/2
+  let tclk0 = -1
+  meas tran tclk0 when v(cmp_clk)=$&vhalf rise=1
+  let qstart = 2*vhalf
+  meas tran qstart find v(q) at=$&tramp0
+  let tflip = -1
+  meas tran tflip when v(q)=$&vhalf rise=1 td=$&tramp0
+  let found = (vhalf gt 0) and (tclk0 gt 0) and (qstart lt vhalf) and (tflip gt tramp0)
+  if found
+    let kflip  = floor((tflip - tclk0)/tper)
+    let tedge1 = tclk0 + kflip*tper
+    let tedge0 = tedge1 - tper
+    let found  = (kflip ge 1)
+  end
+  if found
+    meas tran vp1 find v(inp) at=$&tedge1
+    meas tran vn1 find v(inn) at=$&tedge1
+    meas tran vp0 find v(inp) at=$&tedge0
+    meas tran vn0 find v(inn) at=$&tedge0
+    let above = vp1 - vn1
+    let below = vp0 - vn0
+    echo "note: pass $pass flips between $&below and $&above V"
+    if ($pass eq 1)
+      let tfrom = tclk0 + tper
+      let tto   = tclk0 + 9*tper
+      meas tran charge integ i(VDDA) from=$&tfrom to=$&tto
+      let energy_fj = -charge*vsupply/8*1e15
+      echo "note: supply energy per decision, ramp, $&energy_fj fJ"
+    end
+    let rstart = below - margin
+    let rstep  = rstep/4
+    let rcount = ceil((above - below + 2*margin)/rstep + lag + 1)
+  else
+    echo "note: pass $pass found no flip"
+    break
+  end
+end
+if found
+  let offset_mv = 500*(above + below)
+  echo "offset_mv = $&offset_mv"
+end
+
+* -----------------------------------------------------------------------------
+* Decision edges, about the threshold just found
+* -----------------------------------------------------------------------------
+if found
+  alterparam stage  = 2
+  alterparam thhigh = $&above
+  alterparam thlow  = $&below
+  reset
+  let tstop = 125.3*tper
+  tran 5n $&tstop
+  let vhalf = -1
+  meas tran vsupply find v(vdda) at=1n
+  let vhalf = vsupply/2
+  let good   = 1
+  let worst1 = 0
+  let worst2 = 0
+* Edges 31 and 93 turn q high, 62 and 124 low.
+  foreach k 31 62 93 124
+    let tfrom = $k*tper
+    let tck = -1
+    meas tran tck when v(cmp_clk)=$&vhalf rise=1 td=$&tfrom
+    let tq  = -1
+    let tqb = -1
+    let qbefore = -1
+    let qafter  = -1
+    meas tran qbefore find v(q) at=$&tck
+    let tlate = tck + tper/2 - 0.1e-9
+    meas tran qafter find v(q) at=$&tlate
+    if ($k eq 31) or ($k eq 93)
+      meas tran tq  when v(q)=$&vhalf rise=1 td=$&tck
+      meas tran tqb when v(qb)=$&vhalf fall=1 td=$&tck
+      let right = (qbefore gt -0.5) and (qbefore lt vhalf) and (qafter gt vhalf)
+    else
+      meas tran tq  when v(q)=$&vhalf fall=1 td=$&tck
+      meas tran tqb when v(qb)=$&vhalf rise=1 td=$&tck
+      let right = (qafter gt -0.5) and (qbefore gt vhalf) and (qafter lt vhalf)
+    end
+    let delay = tq - tck
+    if (tqb gt tq)
+      let delay = tqb - tck
+    end
+    let good = good and (tck gt 0) and (tq gt tck) and (tqb gt tck) and right
+    if ($k lt 64)
+      if (delay gt worst1)
+        let worst1 = delay
+      end
+    else
+      if (delay gt worst2)
+        let worst2 = delay
+      end
+    end
+    echo "note: edge $k delay $&delay s"
+  end
+* Energy of the two flipping edges at 0.2 V common mode
+  let tfrom = 31.25*tper
+  let tto   = 32.25*tper
+  meas tran charge1 integ i(VDDA) from=$&tfrom to=$&tto
+  let tfrom = 62.25*tper
+  let tto   = 63.25*tper
+  meas tran charge2 integ i(VDDA) from=$&tfrom to=$&tto
+  let energy_fj = -(charge1 + charge2)*vsupply/2*1e15
+  echo "note: supply energy per decision, flipping, $&energy_fj fJ"
+  if good
+    let decide_ns = worst1*1e9
+    let decide_cm06_ns = worst2*1e9
+    echo "decide_ns = $&decide_ns"
+    echo "decide_cm06_ns = $&decide_cm06_ns"
+  else
+    echo "note: a decision edge failed"
+  end
+end
+rusage all
+.endc
+
+.end

@@ -1,0 +1,76 @@
+pd_current: whole SAR ADC, supply and reference current in power-down
+* =============================================================================
+* pd_current.sp  Whole-circuit power-down current bench
+* =============================================================================
+
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../circuits/sar_adc.sp
+
+* -----------------------------------------------------------------------------
+* Supplies and reference
+* -----------------------------------------------------------------------------
+VDDA  vdd    0 {vdd}
+VDDTB vdd_tb 0 {vdd}
+VREFS vref_src 0 pwl(0 {vref} 660n {vref} 661n 0)
+RREF  vref_src vref 200
+CREF  vref 0 2p
+
+* -----------------------------------------------------------------------------
+* Clock, reset and power-down through kit buffers
+* -----------------------------------------------------------------------------
+* PD rises in the third conversion; the clock stops 100 ns later.
+VCLK  clk_src 0 pulse(0 {vdd} 0 100p 100p 3.2333n 6.6667n 113)
+XBCLK clk clk_src vdd_tb 0 sg13g2_buf_4
+VRST  rst_src 0 pwl(0 0 20n 0 20.2n {vdd})
+XBRST rst_n rst_src vdd_tb 0 sg13g2_buf_1
+VPD   pd_src 0 pwl(0 0 650n 0 650.2n {vdd})
+XBPD  pd pd_src vdd_tb 0 sg13g2_buf_1
+
+* -----------------------------------------------------------------------------
+* Differential input
+* -----------------------------------------------------------------------------
+VSRCP srcp 0 0.9
+VSRCN srcn 0 0.3
+RINP  srcp vinp 100
+CINP  vinp 0 0.5p
+RINN  srcn vinn 100
+CINN  vinn 0 0.5p
+
+* -----------------------------------------------------------------------------
+* Macro and its output loads
+* -----------------------------------------------------------------------------
+XADC vinp vinn vref clk rst_n pd
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 done
++ vdd 0 sar_adc
+
+XL0  load0  dout0 vdd_tb 0 sg13g2_buf_1
+XL1  load1  dout1 vdd_tb 0 sg13g2_buf_1
+XL2  load2  dout2 vdd_tb 0 sg13g2_buf_1
+XL3  load3  dout3 vdd_tb 0 sg13g2_buf_1
+XL4  load4  dout4 vdd_tb 0 sg13g2_buf_1
+XL5  load5  dout5 vdd_tb 0 sg13g2_buf_1
+XL6  load6  dout6 vdd_tb 0 sg13g2_buf_1
+XL7  load7  dout7 vdd_tb 0 sg13g2_buf_1
+XL8  load8  dout8 vdd_tb 0 sg13g2_buf_1
+XL9  load9  dout9 vdd_tb 0 sg13g2_buf_1
+XLD  loadd  done  vdd_tb 0 sg13g2_buf_1
+
+* -----------------------------------------------------------------------------
+* Run
+* -----------------------------------------------------------------------------
+* The current is averaged over the last microsecond of five, once every
+* node has settled; a failed operating point would leave latches undecided.
+.control
+save i(vdda) i(vrefs) i(vsrcp) i(vsrcn)
+tran 1n 5u 0 5n
+rusage totaltime
+meas tran idd_avg   avg i(vdda)  from=4u to=5u
+meas tran iref_avg  avg i(vrefs) from=4u to=5u
+let vdd_na  = -idd_avg * 1e9
+let vref_na = -iref_avg * 1e9
+let analog  = (abs(idd_avg) + abs(iref_avg)) * 1e6
+echo "vdd_na = $&vdd_na"
+echo "vref_na = $&vref_na"
+echo "analog_ua = $&analog"
+.endc
+.end

@@ -1,0 +1,77 @@
+power: whole SAR ADC, supply and reference power at 10 MS/s
+* =============================================================================
+* power.sp  Whole-circuit power bench over ten conversions
+* =============================================================================
+
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../circuits/sar_adc.sp
+
+* -----------------------------------------------------------------------------
+* Supplies and reference
+* -----------------------------------------------------------------------------
+* The macro has its own supply source; the bench's drivers and loads have
+* theirs, so only the macro's current is measured.
+VDDA  vdd    0 {vdd}
+VDDTB vdd_tb 0 {vdd}
+VREFS vref_src 0 {vref}
+RREF  vref_src vref 200
+CREF  vref 0 2p
+
+* -----------------------------------------------------------------------------
+* Clock, reset and power-down through kit buffers
+* -----------------------------------------------------------------------------
+VCLK  clk_src 0 pulse(0 {vdd} 0 100p 100p 3.2333n 6.6667n)
+XBCLK clk clk_src vdd_tb 0 sg13g2_buf_4
+VRST  rst_src 0 pwl(0 0 20n 0 20.2n {vdd})
+XBRST rst_n rst_src vdd_tb 0 sg13g2_buf_1
+VPD   pd_src 0 0
+XBPD  pd pd_src vdd_tb 0 sg13g2_buf_1
+
+* -----------------------------------------------------------------------------
+* Differential input
+* -----------------------------------------------------------------------------
+* A slow sine near full scale keeps the codes and the reference charge moving.
+VSRCP srcp 0 sin(0.6 0.42 1.37Meg)
+VSRCN srcn 0 sin(0.6 -0.42 1.37Meg)
+RINP  srcp vinp 100
+CINP  vinp 0 0.5p
+RINN  srcn vinn 100
+CINN  vinn 0 0.5p
+
+* -----------------------------------------------------------------------------
+* Macro and its output loads
+* -----------------------------------------------------------------------------
+XADC vinp vinn vref clk rst_n pd
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 done
++ vdd 0 sar_adc
+
+XL0  load0  dout0 vdd_tb 0 sg13g2_buf_1
+XL1  load1  dout1 vdd_tb 0 sg13g2_buf_1
+XL2  load2  dout2 vdd_tb 0 sg13g2_buf_1
+XL3  load3  dout3 vdd_tb 0 sg13g2_buf_1
+XL4  load4  dout4 vdd_tb 0 sg13g2_buf_1
+XL5  load5  dout5 vdd_tb 0 sg13g2_buf_1
+XL6  load6  dout6 vdd_tb 0 sg13g2_buf_1
+XL7  load7  dout7 vdd_tb 0 sg13g2_buf_1
+XL8  load8  dout8 vdd_tb 0 sg13g2_buf_1
+XL9  load9  dout9 vdd_tb 0 sg13g2_buf_1
+XLD  loadd  done  vdd_tb 0 sg13g2_buf_1
+
+* -----------------------------------------------------------------------------
+* Run
+* -----------------------------------------------------------------------------
+* The window holds exactly ten conversions, from the start of the third.
+.control
+save i(vdda) i(vrefs) v(done)
+tran 1n 1420n 0 1n
+rusage totaltime
+meas tran idd_avg   avg i(vdda)  from=413.33n to=1413.33n
+meas tran iref_avg  avg i(vrefs) from=413.33n to=1413.33n
+let vdd_ua  = -idd_avg * 1e6
+let vref_ua = -iref_avg * 1e6
+let analog  = (-idd_avg * @vdda[dc] - iref_avg * @vrefs[dc]) * 1e3
+echo "vdd_ua = $&vdd_ua"
+echo "vref_ua = $&vref_ua"
+echo "analog_mw = $&analog"
+.endc
+.end

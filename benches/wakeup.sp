@@ -1,0 +1,105 @@
+wakeup: whole SAR ADC, first codes after three 50 us power-downs
+* =============================================================================
+* wakeup.sp  Whole-circuit wake-up bench
+* =============================================================================
+
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../circuits/sar_adc.sp
+
+* -----------------------------------------------------------------------------
+* Supply and reference
+* -----------------------------------------------------------------------------
+* The reference buffer turns off 10 ns after PD rises and is back 15 ns after
+* PD falls, the latest that the macro's interface allows.
+VDDA  vdd    0 {vdd}
+VDDTB vdd_tb 0 {vdd}
+VREFS vref_src 0 pwl(
++ 0        {vref}  660n     {vref}  661n     0
++ 50665n   0       50666n   {vref}  51910n   {vref}  51911n   0
++ 101915n  0       101916n  {vref}  103160n  {vref}  103161n  0
++ 153165n  0       153166n  {vref}
++ )
+RREF  vref_src vref 200
+CREF  vref 0 2p
+
+* -----------------------------------------------------------------------------
+* Clock in four bursts, reset and power-down
+* -----------------------------------------------------------------------------
+* The clock stops from 100 ns after PD rises to 300 ns before PD falls. Four
+* counted pulse sources in series make the bursts without edges in between.
+VCLK1 clk_src clk_2 pulse(0 {vdd} 0       100p 100p 3.2333n 6.6667n 113)
+VCLK2 clk_2   clk_3 pulse(0 {vdd} 50350n  100p 100p 3.2333n 6.6667n 248)
+VCLK3 clk_3   clk_4 pulse(0 {vdd} 101600n 100p 100p 3.2333n 6.6667n 248)
+VCLK4 clk_4   0     pulse(0 {vdd} 152850n 100p 100p 3.2333n 6.6667n 245)
+XBCLK clk clk_src vdd_tb 0 sg13g2_buf_4
+VRST  rst_src 0 pwl(0 0 20n 0 20.2n {vdd})
+XBRST rst_n rst_src vdd_tb 0 sg13g2_buf_1
+VPD   pd_src 0 pwl(
++ 0        0       650n     0       650.2n   {vdd}
++ 50650n   {vdd}   50650.2n 0       51900n   0       51900.2n {vdd}
++ 101900n  {vdd}   101900.2n 0      103150n  0       103150.2n {vdd}
++ 153150n  {vdd}   153150.2n 0
++ )
+XBPD  pd pd_src vdd_tb 0 sg13g2_buf_1
+
+* -----------------------------------------------------------------------------
+* Differential input
+* -----------------------------------------------------------------------------
+* 0 V before the first power-down, then -0.72 V, +0.72 V and +0.85 V.
+VSRCP srcp 0 pwl(0 0.6 10u 0.6 10.001u 0.24 70u 0.24 70.001u 0.96 120u 0.96 120.001u 1.025)
+VSRCN srcn 0 pwl(0 0.6 10u 0.6 10.001u 0.96 70u 0.96 70.001u 0.24 120u 0.24 120.001u 0.175)
+RINP  srcp vinp 100
+CINP  vinp 0 0.5p
+RINN  srcn vinn 100
+CINN  vinn 0 0.5p
+
+* -----------------------------------------------------------------------------
+* Macro and its output loads
+* -----------------------------------------------------------------------------
+XADC vinp vinn vref clk rst_n pd
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 done
++ vdd 0 sar_adc
+
+XL0  load0  dout0 vdd_tb 0 sg13g2_buf_1
+XL1  load1  dout1 vdd_tb 0 sg13g2_buf_1
+XL2  load2  dout2 vdd_tb 0 sg13g2_buf_1
+XL3  load3  dout3 vdd_tb 0 sg13g2_buf_1
+XL4  load4  dout4 vdd_tb 0 sg13g2_buf_1
+XL5  load5  dout5 vdd_tb 0 sg13g2_buf_1
+XL6  load6  dout6 vdd_tb 0 sg13g2_buf_1
+XL7  load7  dout7 vdd_tb 0 sg13g2_buf_1
+XL8  load8  dout8 vdd_tb 0 sg13g2_buf_1
+XL9  load9  dout9 vdd_tb 0 sg13g2_buf_1
+XLD  loadd  done  vdd_tb 0 sg13g2_buf_1
+
+* -----------------------------------------------------------------------------
+* Run
+* -----------------------------------------------------------------------------
+.control
+save v(pd) v(done) v(xadc.sample) v(xadc.topp) v(xadc.topn) v(xadc.vrefh)
++ v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
+* An explicit maximum step avoids a lost d_cosim output event, which stops
+* the run with 'timestep too small'.
+tran 1n 154450n 0 5n
+rusage totaltime
+let pd = v(pd)
+let done = v(done)
+let sample = v(xadc.sample)
+let topp = v(xadc.topp)
+let topn = v(xadc.topn)
+let vrefh = v(xadc.vrefh)
+let dout0 = v(dout0)
+let dout1 = v(dout1)
+let dout2 = v(dout2)
+let dout3 = v(dout3)
+let dout4 = v(dout4)
+let dout5 = v(dout5)
+let dout6 = v(dout6)
+let dout7 = v(dout7)
+let dout8 = v(dout8)
+let dout9 = v(dout9)
+set wr_singlescale
+set wr_vecnames
+wrdata wakeup.txt pd done sample topp topn vrefh dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9
+.endc
+.end

@@ -1,0 +1,167 @@
+* =============================================================================
+* cdac.sp  One side of the unit-array CDAC with drivers
+* =============================================================================
+
+* -----------------------------------------------------------------------------
+* Unit groups
+* -----------------------------------------------------------------------------
+* Every unit is its own cap_cmim instance, so each keeps its own mismatch draw.
+* PLUS is the MIM top plate, on the sampling node for the lower substrate load.
+.subckt cdac_units1 top bottom
+XU1  top bottom cap_cmim w=1.6u l=1.6u
+.ends cdac_units1
+
+.subckt cdac_units2 top bottom
+XU1  top bottom cap_cmim w=1.6u l=1.6u
+XU2  top bottom cap_cmim w=1.6u l=1.6u
+.ends cdac_units2
+
+.subckt cdac_units4 top bottom
+XU1  top bottom cap_cmim w=1.6u l=1.6u
+XU2  top bottom cap_cmim w=1.6u l=1.6u
+XU3  top bottom cap_cmim w=1.6u l=1.6u
+XU4  top bottom cap_cmim w=1.6u l=1.6u
+.ends cdac_units4
+
+.subckt cdac_units8 top bottom
+XU1  top bottom cap_cmim w=1.6u l=1.6u
+XU2  top bottom cap_cmim w=1.6u l=1.6u
+XU3  top bottom cap_cmim w=1.6u l=1.6u
+XU4  top bottom cap_cmim w=1.6u l=1.6u
+XU5  top bottom cap_cmim w=1.6u l=1.6u
+XU6  top bottom cap_cmim w=1.6u l=1.6u
+XU7  top bottom cap_cmim w=1.6u l=1.6u
+XU8  top bottom cap_cmim w=1.6u l=1.6u
+.ends cdac_units8
+
+.subckt cdac_units16 top bottom
+XG1  top bottom cdac_units8
+XG2  top bottom cdac_units8
+.ends cdac_units16
+
+.subckt cdac_units40 top bottom
+XG1  top bottom cdac_units8
+XG2  top bottom cdac_units8
+XG3  top bottom cdac_units8
+XG4  top bottom cdac_units8
+XG5  top bottom cdac_units8
+.ends cdac_units40
+
+.subckt cdac_units64 top bottom
+XG1  top bottom cdac_units8
+XG2  top bottom cdac_units8
+XG3  top bottom cdac_units8
+XG4  top bottom cdac_units8
+XG5  top bottom cdac_units8
+XG6  top bottom cdac_units8
+XG7  top bottom cdac_units8
+XG8  top bottom cdac_units8
+.ends cdac_units64
+
+.subckt cdac_units128 top bottom
+XG1  top bottom cdac_units8
+XG2  top bottom cdac_units8
+XG3  top bottom cdac_units8
+XG4  top bottom cdac_units8
+XG5  top bottom cdac_units8
+XG6  top bottom cdac_units8
+XG7  top bottom cdac_units8
+XG8  top bottom cdac_units8
+XG9  top bottom cdac_units8
+XG10 top bottom cdac_units8
+XG11 top bottom cdac_units8
+XG12 top bottom cdac_units8
+XG13 top bottom cdac_units8
+XG14 top bottom cdac_units8
+XG15 top bottom cdac_units8
+XG16 top bottom cdac_units8
+.ends cdac_units128
+
+.subckt cdac_units240 top bottom
+XG1  top bottom cdac_units8
+XG2  top bottom cdac_units8
+XG3  top bottom cdac_units8
+XG4  top bottom cdac_units8
+XG5  top bottom cdac_units8
+XG6  top bottom cdac_units8
+XG7  top bottom cdac_units8
+XG8  top bottom cdac_units8
+XG9  top bottom cdac_units8
+XG10 top bottom cdac_units8
+XG11 top bottom cdac_units8
+XG12 top bottom cdac_units8
+XG13 top bottom cdac_units8
+XG14 top bottom cdac_units8
+XG15 top bottom cdac_units8
+XG16 top bottom cdac_units8
+XG17 top bottom cdac_units8
+XG18 top bottom cdac_units8
+XG19 top bottom cdac_units8
+XG20 top bottom cdac_units8
+XG21 top bottom cdac_units8
+XG22 top bottom cdac_units8
+XG23 top bottom cdac_units8
+XG24 top bottom cdac_units8
+XG25 top bottom cdac_units8
+XG26 top bottom cdac_units8
+XG27 top bottom cdac_units8
+XG28 top bottom cdac_units8
+XG29 top bottom cdac_units8
+XG30 top bottom cdac_units8
+.ends cdac_units240
+
+* -----------------------------------------------------------------------------
+* Bottom-plate driver
+* -----------------------------------------------------------------------------
+* The PMOS body sits on VDD while its source is on the 0.9 V rail, so a driver
+* input at VDD holds it off by 0.24 V or more.
+.subckt cdac_driver in out vrefr vdd vss wn=0.3u wp=0.3u
+XMN out in vss  vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+XMP out in vrefr vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+.ends cdac_driver
+
+* -----------------------------------------------------------------------------
+* One side
+* -----------------------------------------------------------------------------
+.subckt cdac top d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 vrefr vdd vss
+
+* groups
+XG0  top b0  cdac_units240
+XG1  top b1  cdac_units128
+XG2  top b2  cdac_units64
+XG3  top b3  cdac_units40
+XG4  top b4  cdac_units16
+XG5  top b5  cdac_units8
+XG6  top b6  cdac_units8
+XG7  top b7  cdac_units4
+XG8  top b8  cdac_units2
+XG9  top b9  cdac_units1
+XGD  top vrefr cdac_units1
+
+* drivers
+* NMOS width follows the group for one settling time constant (about 0.15 ns at
+* ss_cold) in every group; the PMOS restores during tracking and gets the same.
+XD0  d0 b0 vrefr vdd vss cdac_driver wn=4u    wp=4u
+XD1  d1 b1 vrefr vdd vss cdac_driver wn=2.2u  wp=2.2u
+XD2  d2 b2 vrefr vdd vss cdac_driver wn=1.1u  wp=1.1u
+XD3  d3 b3 vrefr vdd vss cdac_driver wn=0.7u  wp=0.7u
+XD4  d4 b4 vrefr vdd vss cdac_driver wn=0.3u  wp=0.3u
+XD5  d5 b5 vrefr vdd vss cdac_driver wn=0.3u  wp=0.3u
+XD6  d6 b6 vrefr vdd vss cdac_driver wn=0.3u  wp=0.3u
+XD7  d7 b7 vrefr vdd vss cdac_driver wn=0.3u  wp=0.3u
+XD8  d8 b8 vrefr vdd vss cdac_driver wn=0.3u  wp=0.3u
+XD9  d9 b9 vrefr vdd vss cdac_driver wn=0.3u  wp=0.3u
+
+* wire loads, estimated
+CWT  top vss 25f
+CW0  b0  vss 40f
+CW1  b1  vss 22f
+CW2  b2  vss 12f
+CW3  b3  vss 8f
+CW4  b4  vss 4f
+CW5  b5  vss 3f
+CW6  b6  vss 3f
+CW7  b7  vss 2f
+CW8  b8  vss 2f
+CW9  b9  vss 2f
+.ends cdac

@@ -1,0 +1,152 @@
+.. =============================================================================
+.. design_review.rst  Review findings of the plan and their fixes
+.. =============================================================================
+
+=====================================
+SAR ADC macro: design review findings
+=====================================
+
+1 Findings
+==========
+
+The plan was reviewed against the specification before design work, by working
+concrete cases through it by hand and with small behavioural models. The table
+below lists each failing case, its severity, the fix taken into the design and
+the test or run that covers it. "Later" marks a test that waits for a part not
+built yet; each such part is listed in the sign-off pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A hold switch of 20 ohm and a header of 10 ohm need 375 to 750 um of
+       PMOS, which leaks 3 to 30 nA at ff, 95 C, 1.14 V (1.6 to 15 mV of droop).
+       Bottom plates left on VREFR drain the rail, so the header sees 0.9 V.
+     - blocker
+     - Hold switch and header sized for off-current (36 um and 120 um, body of
+       the header on VREFH); bottom plates parked at VSS in power-down.
+     - droop bench at ff_hot, 1.14 and 1.26 V, with each device's current
+   * - R2
+     - Offset from one code at 0 V and gain from one code at each end leave an
+       ideal quantiser at gain 1.04 with 1.25 LSB of error.
+     - major
+     - Offset and gain from mean codes of four conversions at 1/8 and 3/8 LSB
+       either side of 0 V and both ends.
+     - unit tests of the code-error measurement; conversion rows
+   * - R3
+     - A model without the range gain and the reference seen during decisions
+       misses transistor codes at 0.85 V by about 6 LSB.
+     - major
+     - The model takes the top-plate parasitic and the loaded reference from
+       block runs.
+     - later: model_match row and a model unit test
+   * - R4
+     - Decision 0 at 0.6 V common mode leaves the PMOS pair little headroom at
+       ss_cold; a NAND latch behind outputs that reset low holds nothing.
+     - major
+     - Input pair with its well on its common source and a longer channel; NOR
+       SR latch; a conversion input at +0.07 V.
+     - comparator bench (decide_cm06_ns at ss_cold); conversion rows
+   * - R5
+     - With 4 % top-plate parasitic the range is 0.861 V, and +0.85 V can clip
+       with the 15 mV offset that the offset row allows.
+     - minor
+     - Top-plate parasitic at most 3 %; offset sigma at most 3.3 mV and mean at
+       most 1 mV.
+     - conversion rows; later: a model run with 15 mV of offset at the ends
+   * - R6
+     - Closing the hold switch at cycle 0 of the first conversion shares the
+       discharged rail into the decoupling; codes at 0.72 V miss by 5 LSB.
+     - major
+     - Close once the pin is back (synchroniser and 3 cycles), restore the
+       bottom plates, recharge for WAKE_CYCLES (32) before the first conversion.
+     - wakeup bench with -0.72, +0.72 and +0.85 V at every corner
+   * - R7
+     - SAMPLE parked high through power-down lets the boost capacitor leak; the
+       first sample after 50 us is wrong by hundreds of mV.
+     - major
+     - SAMPLE low in power-down, so the boost capacitors charge.
+     - wakeup bench prints TOPP at the first sampling instant
+   * - R8
+     - With CLK stopped through power-down the synchroniser never sees PD, and
+       the hold switch closes before the pin is back.
+     - major
+     - PD and RST_N preset the synchroniser and the wake-up counter
+       asynchronously, with HOLD_EN and RAIL_EN low.
+     - wakeup bench (clock stopped); later: logic bench and reset test
+   * - R9
+     - The plan assumed a 20 ns delay between PD and the reference turning
+       off; with VREF falling at PD, VREFH loses 20 to 40 mV.
+     - minor
+     - VREF valid at least 10 ns after PD rises is the macro's interface
+       requirement; the hold switch opens from PD directly.
+     - droop and wakeup benches turn VREF off 10 ns after PD; later: the
+       excluded case of VREF falling with PD
+   * - R10
+     - A 50 us wake-up run with a running 150 MHz clock costs about 7 minutes
+       of CPU a corner.
+     - major
+     - The clock stops through power-down; circuit faults aim at short benches.
+     - analysis time in every bench log and in the README
+   * - R11
+     - Over 30 fixed samples a true offset sigma of 4 mV fails the 15 mV row
+       6.5 % of the time.
+     - major
+     - Offset sigma at most 3.3 mV and mean at most 1 mV.
+     - comparator_offset row, 30 samples
+   * - R12
+     - The reference charge is 0.85 to 1.4 pC a conversion (11.4 uA), not
+       9 uA.
+     - minor
+     - Budgets restated with 11.4 uA and the 150 ohm hold switch.
+     - power bench prints the VREF current apart
+   * - S1
+     - Power-down entry moves every bottom plate from VREFR to VSS with the
+       sampling switches off, so a top plate falls by up to 0.87 V, below
+       ground, and the cross-coupled dummy sees about 1.65 V.
+     - major
+     - The sequencer parks with SAMPLE high: one cycle of tracking, then the
+       groups step down (240, 128, 64 with 40, the rest), then SAMPLE falls.
+       Wake-up restores the plates in reverse with SAMPLE high. CLK must run
+       for 8 cycles after PD rises.
+     - wakeup bench prints the lowest and highest top-plate voltage
+   * - S2
+     - No timing budget joins the routed sequencer to the comparator and
+       CDAC, so a late CMP_CLK or Q captures the previous decision unseen.
+     - major
+     - A half-cycle budget (section 2) sets the bridge delays of the
+       whole-circuit benches; the same figures become flow constraints.
+     - conversion and wakeup benches; later: flow constraints and slack rows
+
+2 Timing budget between the sequencer and the analog blocks
+===========================================================
+
+The high half of CLK (3.33 ns) holds the comparator's evaluation, and the low
+half holds the CDAC's settling. The budget below divides each half. The
+whole-circuit benches use these figures as the d_cosim output delay and the
+bridge input delay, and the kit buffers on each bridge output add their own
+real delay.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Budget (ns)
+   * - CLK pin to CMP_CLK at the comparator (logic, gate and buffer)
+     - 0.40
+   * - Comparator decision at ss_cold
+     - 2.50
+   * - Q to the capturing register, with setup
+     - 0.35
+   * - Margin in the high half
+     - 0.08
+   * - CLK falling edge to DACP and DACN at the drivers
+     - 0.40
+   * - CDAC settling in the low half
+     - 2.93

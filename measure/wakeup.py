@@ -1,0 +1,86 @@
+# =============================================================================
+# wakeup.py  First code after power-down against its settled value
+# =============================================================================
+
+import os
+import sys
+
+import numpy as np
+
+from measure.waveform import (MeasurementError, falling_edges, read_codes, read_table,
+                              rising_edges, value_at)
+
+SETTLED_CODES = 3
+
+
+# -----------------------------------------------------------------------------
+# First-code error
+# -----------------------------------------------------------------------------
+def first_code_error(codes):
+    """First code of a burst against the mean of its last three, in LSB."""
+    codes = np.asarray(codes, dtype=float)
+    if codes.size < SETTLED_CODES + 2:
+        raise MeasurementError(f"a burst of {codes.size} codes is too short")
+    return float(codes[0] - codes[-SETTLED_CODES:].mean())
+
+
+def worst_magnitude(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise MeasurementError("no burst to judge")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def bursts(done_times, codes, wake_times, sleep_times):
+    """Codes of each burst that follows a fall of PD."""
+    groups = []
+    for wake in wake_times:
+        later = sleep_times[sleep_times > wake]
+        end = later[0] if later.size else np.inf
+        members = (done_times > wake) & (done_times < end)
+        groups.append(codes[members])
+    return groups
+
+
+# -----------------------------------------------------------------------------
+# Bench record
+# -----------------------------------------------------------------------------
+def main(directory):
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    columns = read_table(os.path.join(directory, "wakeup.txt"),
+                         ["time", "pd", "done", "sample", "topp", "topn", "vrefh"]
+                         + [f"dout{bit}" for bit in range(10)])
+    time = columns["time"]
+    threshold = vdd / 2
+    wake_times = falling_edges(time, columns["pd"], threshold)
+    sleep_times = rising_edges(time, columns["pd"], threshold)
+    if wake_times.size != 3:
+        raise MeasurementError(f"{wake_times.size} falls of PD, 3 expected")
+
+    done_times, codes = read_codes(columns, vdd)
+    errors = []
+    sampling = falling_edges(time, columns["sample"], threshold)
+    for number, (wake, burst) in enumerate(zip(wake_times, bursts(done_times, codes, wake_times, sleep_times)), 1):
+        error = first_code_error(burst)
+        errors.append(error)
+        first_sample = sampling[sampling > wake]
+        if first_sample.size == 0:
+            raise MeasurementError(f"no sampling instant after wake-up {number}")
+        topp = value_at(time, columns["topp"], first_sample[0])
+        vrefh = value_at(time, columns["vrefh"], wake)
+        print(f"burst {number}: codes {' '.join(str(code) for code in burst)}; "
+              f"first-code error {error:+.2f} LSB; TOPP at first sampling {topp:.4f} V; "
+              f"VREFH at wake-up {vrefh:.4f} V")
+
+    print(f"top_plate_min_v = {min(columns['topp'].min(), columns['topn'].min()):.4f}")
+    print(f"top_plate_max_v = {max(columns['topp'].max(), columns['topn'].max()):.4f}")
+    print(f"first_code_error_lsb = {abs(worst_magnitude(errors)):.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main(os.environ.get("SIGNOFF_DIR", "."))
+    except (MeasurementError, KeyError, OSError) as error:
+        print(f"wake-up measurement failed: {error}", file=sys.stderr)
+        sys.exit(1)

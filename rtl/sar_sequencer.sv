@@ -1,0 +1,296 @@
+// =============================================================================
+// sar_sequencer.sv  SAR timing, decisions, weight adder and wake-up
+// =============================================================================
+
+`timescale 1ns / 1ps
+
+// -----------------------------------------------------------------------------
+// Latch-based clock gate
+// -----------------------------------------------------------------------------
+module sar_clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gated_clk
+);
+    logic enable_latched;
+
+    always_latch begin
+        if (!clk) enable_latched = enable;
+    end
+
+    assign gated_clk = clk & enable_latched;
+endmodule
+
+// -----------------------------------------------------------------------------
+// Sequencer
+// -----------------------------------------------------------------------------
+module sar_sequencer #(
+    parameter int WAKE_CYCLES = 32
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       pd,
+    input  logic       comp_q,
+    output logic       sample,
+    output logic       cmp_clk,
+    output logic [9:0] dac_p,
+    output logic [9:0] dac_n,
+    output logic       hold_en,
+    output logic       rail_en,
+    output logic [9:0] dout,
+    output logic       done
+);
+    localparam int LAST_CYCLE   = 14;
+    localparam int PIN_WAIT     = 3;
+    localparam int RESTORE_END  = PIN_WAIT + 5;
+    localparam int WAKE_END     = RESTORE_END + WAKE_CYCLES;
+    localparam int PARK_END     = 7;
+
+    // output weight of each decision
+    function automatic logic [9:0] weight(input logic [3:0] decision);
+        case (decision)
+            4'd0:    weight = 10'd480;
+            4'd1:    weight = 10'd256;
+            4'd2:    weight = 10'd128;
+            4'd3:    weight = 10'd80;
+            4'd4:    weight = 10'd32;
+            4'd5:    weight = 10'd16;
+            4'd6:    weight = 10'd16;
+            4'd7:    weight = 10'd8;
+            4'd8:    weight = 10'd4;
+            4'd9:    weight = 10'd2;
+            4'd10:   weight = 10'd1;
+            default: weight = 10'd0;
+        endcase
+    endfunction
+
+    // ---------------------------------------------------------------------------
+    // Power-down synchroniser
+    // ---------------------------------------------------------------------------
+    // PD and RST_N set it at once, so no clock edge is needed to open the
+    // reference switches; it clears two edges after PD falls.
+    logic       pd_async;
+    logic [1:0] pd_sync;
+    logic       pd_held;
+
+    assign pd_async = pd | ~rst_n;
+
+    always_ff @(posedge clk or posedge pd_async) begin
+        if (pd_async) pd_sync <= 2'b11;
+        else          pd_sync <= {pd_sync[0], 1'b0};
+    end
+
+    assign pd_held = pd_sync[1];
+
+    // ---------------------------------------------------------------------------
+    // Mode
+    // ---------------------------------------------------------------------------
+    // PARK keeps the sampling switches on while the bottom plates step down to
+    // VSS, so the top plates follow the input and never fall below ground. It
+    // always runs to its end, also after a PD pulse shorter than itself.
+    typedef enum logic [1:0] {RUN, PARK, SLEEP, WAKE} mode_t;
+
+    localparam int WAKE_BITS = $clog2(WAKE_END + 1);
+
+    mode_t                mode;
+    logic [2:0]           park_count;
+    logic [WAKE_BITS-1:0] wake_count;
+    logic                 wake_clk;
+    logic                 running;
+
+    assign running = (mode == RUN);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) mode <= SLEEP;
+        else begin
+            case (mode)
+                RUN:     if (pd_held) mode <= PARK;
+                PARK:    if (park_count == 3'(PARK_END)) mode <= SLEEP;
+                SLEEP:   if (!pd_held) mode <= WAKE;
+                default: if (pd_held) mode <= PARK;
+                         else if (wake_count == WAKE_BITS'(WAKE_END)) mode <= RUN;
+            endcase
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)              park_count <= '0;
+        else if (mode != PARK)   park_count <= '0;
+        else                     park_count <= park_count + 3'd1;
+    end
+
+    // ---------------------------------------------------------------------------
+    // Wake-up counter
+    // ---------------------------------------------------------------------------
+    sar_clock_gate wake_gate (
+        .clk       (clk),
+        .enable    (mode == WAKE && wake_count != WAKE_BITS'(WAKE_END)),
+        .gated_clk (wake_clk)
+    );
+
+    always_ff @(posedge wake_clk or posedge pd_async) begin
+        if (pd_async) wake_count <= '0;
+        else          wake_count <= wake_count + WAKE_BITS'(1);
+    end
+
+    // ---------------------------------------------------------------------------
+    // Reference switches
+    // ---------------------------------------------------------------------------
+    always_ff @(posedge clk or posedge pd_async) begin
+        if (pd_async) begin
+            hold_en <= 1'b0;
+            rail_en <= 1'b0;
+        end else begin
+            hold_en <= running || (mode == WAKE && wake_count >= WAKE_BITS'(PIN_WAIT));
+            rail_en <= running || (mode == WAKE && wake_count >= WAKE_BITS'(PIN_WAIT));
+        end
+    end
+
+    // ---------------------------------------------------------------------------
+    // Conversion cycle counter
+    // ---------------------------------------------------------------------------
+    logic [3:0] cycle;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)                   cycle <= '0;
+        else if (!running)            cycle <= '0;
+        else if (cycle == LAST_CYCLE) cycle <= '0;
+        else                          cycle <= cycle + 4'd1;
+    end
+
+    // ---------------------------------------------------------------------------
+    // Comparator clock
+    // ---------------------------------------------------------------------------
+    // The enable looks one cycle ahead, since the gate latches it in the low
+    // half before the cycle in which the comparator evaluates.
+    logic compare_next;
+
+    assign compare_next = running && !pd_held && cycle >= 4'd3 && cycle <= 4'd13;
+
+    sar_clock_gate compare_gate (
+        .clk       (clk),
+        .enable    (compare_next),
+        .gated_clk (cmp_clk)
+    );
+
+    // ---------------------------------------------------------------------------
+    // Sample window
+    // ---------------------------------------------------------------------------
+    // SAMPLE is the AND of a rising-edge and a falling-edge register, so it
+    // rises at the start of cycle 0 and falls in the middle of cycle 3.
+    logic sample_rise;
+    logic sample_fall_n;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) sample_rise <= 1'b0;
+        else begin
+            case (mode)
+                RUN:     sample_rise <= pd_held || cycle == LAST_CYCLE || cycle < 4'd3;
+                PARK:    sample_rise <= park_count < 3'(PARK_END - 1);
+                SLEEP:   sample_rise <= 1'b0;
+                default: sample_rise <= pd_held || wake_count >= WAKE_BITS'(PIN_WAIT + 1);
+            endcase
+        end
+    end
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) sample_fall_n <= 1'b1;
+        else        sample_fall_n <= !(running && !pd_held && cycle >= 4'd3 && cycle < LAST_CYCLE);
+    end
+
+    assign sample = sample_rise & sample_fall_n;
+
+    // ---------------------------------------------------------------------------
+    // Bottom-plate steps for park and restore
+    // ---------------------------------------------------------------------------
+    // Parking lowers 240, 128, then 64 with 40, then the small groups, one step
+    // a cycle after a cycle of tracking; restoring raises them in reverse.
+    function automatic logic [9:0] lowered_groups(input logic [2:0] steps);
+        case (steps)
+            3'd0:    lowered_groups = 10'b00_0000_0000;
+            3'd1:    lowered_groups = 10'b00_0000_0001;
+            3'd2:    lowered_groups = 10'b00_0000_0011;
+            3'd3:    lowered_groups = 10'b00_0000_1111;
+            default: lowered_groups = 10'b11_1111_1111;
+        endcase
+    endfunction
+
+    logic [9:0] park_mask;
+    logic [9:0] restore_mask;
+
+    always_comb begin
+        if (park_count <= 3'd1) park_mask = lowered_groups(3'd0);
+        else                    park_mask = lowered_groups(park_count - 3'd1);
+
+        if (wake_count <= WAKE_BITS'(PIN_WAIT + 1))
+            restore_mask = lowered_groups(3'd4);
+        else if (wake_count < WAKE_BITS'(RESTORE_END))
+            restore_mask = lowered_groups(3'(RESTORE_END - wake_count));
+        else
+            restore_mask = lowered_groups(3'd0);
+    end
+
+    // ---------------------------------------------------------------------------
+    // Decisions and bottom-plate drivers
+    // ---------------------------------------------------------------------------
+    // Decision k is captured at the falling edge of cycle 4 + k, and its group
+    // switches at once; the plates return to VREFR at the falling edge of
+    // cycle 14, half a cycle before SAMPLE rises.
+    logic [3:0] decision;
+    logic [9:0] code_sum;
+
+    assign decision = cycle - 4'd4;
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            dac_p    <= '1;
+            dac_n    <= '1;
+            code_sum <= '0;
+        end else if (mode == PARK) begin
+            dac_p <= dac_p | park_mask;
+            dac_n <= dac_n | park_mask;
+        end else if (mode == SLEEP) begin
+            dac_p <= '1;
+            dac_n <= '1;
+        end else if (mode == WAKE) begin
+            if (!pd_held) begin
+                dac_p <= restore_mask;
+                dac_n <= restore_mask;
+            end
+        end else if (!pd_held && cycle >= 4'd4) begin
+            if (cycle == LAST_CYCLE) begin
+                dac_p <= '0;
+                dac_n <= '0;
+            end else begin
+                dac_p[decision] <= comp_q;
+                dac_n[decision] <= !comp_q;
+            end
+            if (cycle == 4'd4) code_sum <= comp_q ? weight(4'd0) : 10'd0;
+            else if (comp_q)   code_sum <= code_sum + weight(decision);
+        end
+    end
+
+    // ---------------------------------------------------------------------------
+    // Output register
+    // ---------------------------------------------------------------------------
+    logic output_clk;
+    logic conversion_end;
+
+    assign conversion_end = running && !pd_held && cycle == LAST_CYCLE;
+
+    sar_clock_gate output_gate (
+        .clk       (clk),
+        .enable    (conversion_end),
+        .gated_clk (output_clk)
+    );
+
+    always_ff @(posedge output_clk or negedge rst_n) begin
+        if (!rst_n) dout <= '0;
+        else        dout <= code_sum;
+    end
+
+    always_ff @(posedge clk or posedge pd_async) begin
+        if (pd_async) done <= 1'b0;
+        else          done <= conversion_end;
+    end
+endmodule
