@@ -66,17 +66,18 @@ XADC vinp vinn vref clk rst_n pd
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 done
 + vdd 0 sar_adc
 
-XL0  load0  dout0 vdd_tb 0 sg13g2_buf_1
-XL1  load1  dout1 vdd_tb 0 sg13g2_buf_1
-XL2  load2  dout2 vdd_tb 0 sg13g2_buf_1
-XL3  load3  dout3 vdd_tb 0 sg13g2_buf_1
-XL4  load4  dout4 vdd_tb 0 sg13g2_buf_1
-XL5  load5  dout5 vdd_tb 0 sg13g2_buf_1
-XL6  load6  dout6 vdd_tb 0 sg13g2_buf_1
-XL7  load7  dout7 vdd_tb 0 sg13g2_buf_1
-XL8  load8  dout8 vdd_tb 0 sg13g2_buf_1
-XL9  load9  dout9 vdd_tb 0 sg13g2_buf_1
-XLD  loadd  done  vdd_tb 0 sg13g2_buf_1
+* logic input loads, estimated
+CL0   dout0  0 3f
+CL1   dout1  0 3f
+CL2   dout2  0 3f
+CL3   dout3  0 3f
+CL4   dout4  0 3f
+CL5   dout5  0 3f
+CL6   dout6  0 3f
+CL7   dout7  0 3f
+CL8   dout8  0 3f
+CL9   dout9  0 3f
+CLD   done   0 3f
 
 * -----------------------------------------------------------------------------
 * Run
@@ -87,7 +88,7 @@ save v(srcp) v(srcn) v(xadc.sample) v(done)
 * An explicit maximum step avoids a lost d_cosim output event, which stops
 * the run with 'timestep too small'.
 tran 0.2n 1925n 0 1n
-rusage totaltime
+rusage all
 let vin = v(srcp) - v(srcn)
 let sample = v(xadc.sample)
 let done = v(done)

@@ -45,17 +45,18 @@ XADC vinp vinn vref clk rst_n pd
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 done
 + vdd 0 sar_adc
 
-XL0  load0  dout0 vdd_tb 0 sg13g2_buf_1
-XL1  load1  dout1 vdd_tb 0 sg13g2_buf_1
-XL2  load2  dout2 vdd_tb 0 sg13g2_buf_1
-XL3  load3  dout3 vdd_tb 0 sg13g2_buf_1
-XL4  load4  dout4 vdd_tb 0 sg13g2_buf_1
-XL5  load5  dout5 vdd_tb 0 sg13g2_buf_1
-XL6  load6  dout6 vdd_tb 0 sg13g2_buf_1
-XL7  load7  dout7 vdd_tb 0 sg13g2_buf_1
-XL8  load8  dout8 vdd_tb 0 sg13g2_buf_1
-XL9  load9  dout9 vdd_tb 0 sg13g2_buf_1
-XLD  loadd  done  vdd_tb 0 sg13g2_buf_1
+* logic input loads, estimated
+CL0   dout0  0 3f
+CL1   dout1  0 3f
+CL2   dout2  0 3f
+CL3   dout3  0 3f
+CL4   dout4  0 3f
+CL5   dout5  0 3f
+CL6   dout6  0 3f
+CL7   dout7  0 3f
+CL8   dout8  0 3f
+CL9   dout9  0 3f
+CLD   done   0 3f
 
 * -----------------------------------------------------------------------------
 * Run
@@ -64,7 +65,7 @@ XLD  loadd  done  vdd_tb 0 sg13g2_buf_1
 .control
 save i(vdda) i(vrefs) v(done)
 tran 1n 1420n 0 1n
-rusage totaltime
+rusage all
 meas tran idd_avg   avg i(vdda)  from=413.33n to=1413.33n
 meas tran iref_avg  avg i(vrefs) from=413.33n to=1413.33n
 let vdd_ua  = -idd_avg * 1e6

@@ -60,34 +60,37 @@ XADC vinp vinn vref clk rst_n pd
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 done
 + vdd 0 sar_adc
 
-XL0  load0  dout0 vdd_tb 0 sg13g2_buf_1
-XL1  load1  dout1 vdd_tb 0 sg13g2_buf_1
-XL2  load2  dout2 vdd_tb 0 sg13g2_buf_1
-XL3  load3  dout3 vdd_tb 0 sg13g2_buf_1
-XL4  load4  dout4 vdd_tb 0 sg13g2_buf_1
-XL5  load5  dout5 vdd_tb 0 sg13g2_buf_1
-XL6  load6  dout6 vdd_tb 0 sg13g2_buf_1
-XL7  load7  dout7 vdd_tb 0 sg13g2_buf_1
-XL8  load8  dout8 vdd_tb 0 sg13g2_buf_1
-XL9  load9  dout9 vdd_tb 0 sg13g2_buf_1
-XLD  loadd  done  vdd_tb 0 sg13g2_buf_1
+* logic input loads, estimated
+CL0   dout0  0 3f
+CL1   dout1  0 3f
+CL2   dout2  0 3f
+CL3   dout3  0 3f
+CL4   dout4  0 3f
+CL5   dout5  0 3f
+CL6   dout6  0 3f
+CL7   dout7  0 3f
+CL8   dout8  0 3f
+CL9   dout9  0 3f
+CLD   done   0 3f
 
 * -----------------------------------------------------------------------------
 * Run
 * -----------------------------------------------------------------------------
 .control
 save v(pd) v(done) v(xadc.sample) v(xadc.topp) v(xadc.topn) v(xadc.vrefh)
++ v(xadc.xswp.boost_top) v(xadc.xswp.boost_bottom)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
 * An explicit maximum step avoids a lost d_cosim output event, which stops
 * the run with 'timestep too small'.
 tran 1n 154450n 0 5n
-rusage totaltime
+rusage all
 let pd = v(pd)
 let done = v(done)
 let sample = v(xadc.sample)
 let topp = v(xadc.topp)
 let topn = v(xadc.topn)
 let vrefh = v(xadc.vrefh)
+let boost = v(xadc.xswp.boost_top) - v(xadc.xswp.boost_bottom)
 let dout0 = v(dout0)
 let dout1 = v(dout1)
 let dout2 = v(dout2)
@@ -100,6 +103,6 @@ let dout8 = v(dout8)
 let dout9 = v(dout9)
 set wr_singlescale
 set wr_vecnames
-wrdata wakeup.txt pd done sample topp topn vrefh dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9
+wrdata wakeup.txt pd done sample topp topn vrefh boost dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9
 .endc
 .end

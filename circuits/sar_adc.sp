@@ -8,8 +8,8 @@
 * macro's cell, 0.05 ns from an input pin to its register.
 .model sequencer_logic d_cosim simulation="ivlng" delay=0.25n
 + sim_args=["$ROOT/build/rtl/sar_sequencer_cosim.vvp"]
-.model logic_in  adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=50p fall_delay=50p
-.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=30p t_fall=30p
+.model logic_in  adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p
+.model logic_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=30p t_fall=30p
 
 .subckt sar_adc vinp vinn vref clk rst_n pd dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 done vdd vss
 

@@ -49,7 +49,7 @@ def bursts(done_times, codes, wake_times, sleep_times):
 def main(directory):
     vdd = float(os.environ["SIGNOFF_VDD"])
     columns = read_table(os.path.join(directory, "wakeup.txt"),
-                         ["time", "pd", "done", "sample", "topp", "topn", "vrefh"]
+                         ["time", "pd", "done", "sample", "topp", "topn", "vrefh", "boost"]
                          + [f"dout{bit}" for bit in range(10)])
     time = columns["time"]
     threshold = vdd / 2
@@ -69,9 +69,10 @@ def main(directory):
             raise MeasurementError(f"no sampling instant after wake-up {number}")
         topp = value_at(time, columns["topp"], first_sample[0])
         vrefh = value_at(time, columns["vrefh"], wake)
+        boost = value_at(time, columns["boost"], wake)
         print(f"burst {number}: codes {' '.join(str(code) for code in burst)}; "
               f"first-code error {error:+.2f} LSB; TOPP at first sampling {topp:.4f} V; "
-              f"VREFH at wake-up {vrefh:.4f} V")
+              f"VREFH at wake-up {vrefh:.4f} V; boost at the end of power-down {boost:.3f} V")
 
     print(f"top_plate_min_v = {min(columns['topp'].min(), columns['topn'].min()):.4f}")
     print(f"top_plate_max_v = {max(columns['topp'].max(), columns['topn'].max()):.4f}")
