@@ -82,6 +82,10 @@ CLD   done   0 3f
 * -----------------------------------------------------------------------------
 * Run
 * -----------------------------------------------------------------------------
+* The whole circuit runs at reltol 1e-3. On the conversion bench at tt it gave
+* the same fifteen codes as 1e-4 in 2.4 times less CPU.
+.option reltol=1e-3
+
 .control
 save v(srcp) v(srcn) v(xadc.sample) v(done)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)

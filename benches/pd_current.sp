@@ -59,6 +59,10 @@ CLD   done   0 3f
 * -----------------------------------------------------------------------------
 * Run
 * -----------------------------------------------------------------------------
+* The whole circuit runs at reltol 1e-3. On the conversion bench at tt it gave
+* the same fifteen codes as 1e-4 in 2.4 times less CPU.
+.option reltol=1e-3
+
 * The current is averaged over the last microsecond of five, once every
 * node has settled; a failed operating point would leave latches undecided.
 .control

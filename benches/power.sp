@@ -61,18 +61,20 @@ CLD   done   0 3f
 * -----------------------------------------------------------------------------
 * Run
 * -----------------------------------------------------------------------------
-* The window holds exactly ten conversions, from the start of the third.
+* The whole circuit runs at reltol 1e-3. On the conversion bench at tt it gave
+* the same fifteen codes as 1e-4 in 2.4 times less CPU.
+.option reltol=1e-3
+
+* The measurement takes the last ten whole conversions, DONE to DONE.
 .control
 save i(vdda) i(vrefs) v(done)
-tran 1n 1420n 0 1n
+tran 1n 1520n 0 1n
 rusage all
-meas tran idd_avg   avg i(vdda)  from=413.33n to=1413.33n
-meas tran iref_avg  avg i(vrefs) from=413.33n to=1413.33n
-let vdd_ua  = -idd_avg * 1e6
-let vref_ua = -iref_avg * 1e6
-let analog  = (-idd_avg * @vdda[dc] - iref_avg * @vrefs[dc]) * 1e3
-echo "vdd_ua = $&vdd_ua"
-echo "vref_ua = $&vref_ua"
-echo "analog_mw = $&analog"
+let idd = i(vdda)
+let iref = i(vrefs)
+let done = v(done)
+set wr_singlescale
+set wr_vecnames
+wrdata power.txt idd iref done
 .endc
 .end
