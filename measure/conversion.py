@@ -3,11 +3,10 @@
 # =============================================================================
 
 import os
-import sys
 
 import numpy as np
 
-from measure.waveform import MeasurementError, falling_edges, read_codes, read_table, value_at
+from measure.waveform import MeasurementError, falling_edges, read_codes, read_table, run, value_at
 
 FULL_SCALE = 1.8
 LSB = FULL_SCALE / 1024
@@ -92,8 +91,4 @@ def main(directory):
 
 
 if __name__ == "__main__":
-    try:
-        main(os.environ.get("SIGNOFF_DIR", "."))
-    except (MeasurementError, KeyError, OSError) as error:
-        print(f"conversion measurement failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "conversion")

@@ -3,11 +3,10 @@
 # =============================================================================
 
 import os
-import sys
 
 import numpy as np
 
-from measure.waveform import MeasurementError, read_table, rising_edges
+from measure.waveform import MeasurementError, read_table, rising_edges, run
 
 CONVERSIONS = 10
 
@@ -56,8 +55,4 @@ def main(directory):
 
 
 if __name__ == "__main__":
-    try:
-        main(os.environ.get("SIGNOFF_DIR", "."))
-    except (MeasurementError, KeyError, OSError, ValueError) as error:
-        print(f"power measurement failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "power")

@@ -3,12 +3,11 @@
 # =============================================================================
 
 import os
-import sys
 
 import numpy as np
 
 from measure.waveform import (MeasurementError, falling_edges, read_codes, read_table,
-                              rising_edges, value_at)
+                              rising_edges, run, value_at)
 
 SETTLED_CODES = 3
 
@@ -80,8 +79,4 @@ def main(directory):
 
 
 if __name__ == "__main__":
-    try:
-        main(os.environ.get("SIGNOFF_DIR", "."))
-    except (MeasurementError, KeyError, OSError) as error:
-        print(f"wake-up measurement failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "wake-up")

@@ -3,6 +3,8 @@
 # =============================================================================
 
 import math
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -87,3 +89,15 @@ def read_codes(columns, vdd, settle=2e-9):
             code |= (level > threshold) << bit
         codes.append(code)
     return np.array(times), np.array(codes, dtype=int)
+
+
+# -----------------------------------------------------------------------------
+# Post-processing entry
+# -----------------------------------------------------------------------------
+def run(main, what):
+    """Run a bench measurement on SIGNOFF_DIR; any failure exits non-zero."""
+    try:
+        main(os.environ.get("SIGNOFF_DIR", "."))
+    except (MeasurementError, KeyError, OSError, ValueError) as error:
+        print(f"{what} measurement failed: {error}", file=sys.stderr)
+        sys.exit(1)

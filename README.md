@@ -27,7 +27,24 @@ The following sketch shows the signal path.
  CLK, RST_N, PD -------------------------------------> [sar_sequencer]
 ```
 
-RESULTS_TABLE
+The table below gives the first measured figures. Each comes from the
+transistor schematic of every analog block, with the sequencer's RTL in
+d_cosim for the whole-circuit rows, and from `signoff sim` runs of one bench
+at one corner; the whole sign-off run of CI gives them at every corner.
+
+| Row | Limit | Value | Corner | From |
+|---|---|---|---|---|
+| conversion_typ, code error | at most 1.5 LSB | 0.375 LSB | tt | schematic |
+| conversion_corners, code error | at most 3 LSB | 0.375 LSB | tt, ss_cold | schematic |
+| comparator_offset, mean and 3 sigma of 30 samples | within 15 mV | 10.1 mV (tt), 9.0 mV (ss_cold) | tt, ss_cold | schematic |
+| wakeup, first-code error | at most 3 LSB | WAKE_VALUE | ff_hot, 95 C | schematic |
+| droop over 50 us | at most 0.9 mV | -0.03 mV (1.14 V), -0.17 mV (1.26 V), a rise | ff_hot | schematic |
+| pd_current (stretch) | at most 2 uA | 0.53 uA | ff_hot, 95 C | schematic |
+| analog_power (stretch) | at most 0.7 mW | 0.046 mW | tt | schematic |
+| SNDR, model match, logic and flow rows | see signoff/pending | not built yet | | |
+
+The design has no feedback amplifier and no self-biased block, so it has no
+stability or start-up row. Start from power-down is covered by the wake-up row.
 
 ## 2 Ports
 
@@ -71,4 +88,25 @@ make test
 
 ## 4 Benches
 
-BENCH_TABLE
+Each bench is a plain ngspice deck under benches/, run by `signoff` at the
+corners of its rows (`make sim BENCH=NAME CORNER=tt` runs one). The table below
+lists them with the ngspice analysis time of the runs made so far.
+
+| Bench | Content | Analysis time (s) |
+|---|---|---|
+| conversion | whole circuit, 16 conversions: a settling one, then -0.85 V, 0 V and +0.85 V as groups of four at 1/8 and 3/8 LSB either side, and -0.5, +0.07 and +0.6 V | 594 (ss_cold) |
+| comparator | comparator with 2.1 pF source capacitance and its logic load; offset from slow ramps at 0.2 V common mode, decision times at 0.2 and 0.6 V common mode | about 6 a sample |
+| wakeup | whole circuit, three power-downs of 50 us with CLK stopped, each followed by eight conversions of -0.72, +0.72 and +0.85 V | WAKE_TIME |
+| droop | reference hold and both CDAC sides in power-down for 50 us, VREF pin at 0 V; prints each device's current on VREFH | about 5 |
+| pd_current | whole circuit, supply and VREF current in the last microsecond of five after PD rises | not recorded |
+| power | whole circuit, VDD and VREF power over the last ten of fourteen conversions at 10 MS/s | 425 (tt) |
+| sampling_switch | both sampling switches onto 2.1 pF loads; on-resistance, track error, largest device voltage | about 10 |
+
+The whole-circuit benches run at reltol 1e-3 and set their maximum time step,
+for the reasons in the design notes. They exceed the plan's 300 s of CPU a run.
+
+## 5 Documents
+
+- doc/design_review.rst: the failing cases of the plan's review and their fixes.
+- doc/design_notes.rst: the design failures met, with cause and fix.
+- signoff/pending: every row and part not met or not built yet, with its reason.
