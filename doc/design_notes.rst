@@ -125,3 +125,16 @@ the sequencer in d_cosim).
        SAMPLE is low.
      - rshunt of 1 Tohm on every node, about 1 pA on VREFH against the
        0.8 nA leakage budget.
+   * - The whole-circuit runs took 1300 s of CPU or more each.
+     - About 360 PSP transistors, most of them in kit standard cells, and
+       about 30 time points at every clock edge.
+     - The whole-circuit decks run at reltol 1e-3; the conversion bench at tt
+       gave the same fifteen codes as at 1e-4 in 540 s instead of about 1300 s. The
+       bench's output loads are capacitors of 3 fF, not buffers. Each run
+       still exceeds the plan's 300 s.
+   * - The wake-up bench read a top plate at -0.28 V at ss_cold.
+     - At power-up the operating point leaves the floating top plates near
+       the input, and the reset then parks every bottom plate with the
+       sampling switches off.
+     - The top-plate extremes are taken from the first sampling instant on;
+       RST_N is asserted only at power-up or in power-down.

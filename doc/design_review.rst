@@ -115,7 +115,8 @@ built yet; each such part is listed in the sign-off pending list.
        groups step down (240, 128, 64 with 40, the rest), then SAMPLE falls.
        Wake-up restores the plates in reverse with SAMPLE high. CLK must run
        for 8 cycles after PD rises.
-     - wakeup bench prints the lowest and highest top-plate voltage
+     - own rows top_plate_low and top_plate_high on the wakeup bench, at every
+       corner and 95 C
    * - S2
      - No timing budget joins the routed sequencer to the comparator and
        CDAC, so a late CMP_CLK or Q captures the previous decision unseen.

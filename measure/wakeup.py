@@ -31,6 +31,13 @@ def worst_magnitude(values):
     return float(values[np.argmax(np.abs(values))])
 
 
+def top_plate_extremes(topp, topn):
+    """Lowest and highest voltage of either top plate."""
+    if len(topp) == 0 or len(topn) == 0:
+        raise MeasurementError("no top-plate samples after the first tracking")
+    return float(min(np.min(topp), np.min(topn))), float(max(np.max(topp), np.max(topn)))
+
+
 def bursts(done_times, codes, wake_times, sleep_times):
     """Codes of each burst that follows a fall of PD."""
     groups = []
@@ -73,8 +80,12 @@ def main(directory):
               f"first-code error {error:+.2f} LSB; TOPP at first sampling {topp:.4f} V; "
               f"VREFH at wake-up {vrefh:.4f} V; boost at the end of power-down {boost:.3f} V")
 
-    print(f"top_plate_min_v = {min(columns['topp'].min(), columns['topn'].min()):.4f}")
-    print(f"top_plate_max_v = {max(columns['topp'].max(), columns['topn'].max()):.4f}")
+    # Power-up leaves the floating top plates where the operating point put
+    # them, so the extremes are taken from the first sampling instant on.
+    awake = time >= sampling[0]
+    low, high = top_plate_extremes(columns["topp"][awake], columns["topn"][awake])
+    print(f"top_plate_min_v = {low:.4f}")
+    print(f"top_plate_max_v = {high:.4f}")
     print(f"first_code_error_lsb = {abs(worst_magnitude(errors)):.2f}")
 
 

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from measure.waveform import MeasurementError
-from measure.wakeup import bursts, first_code_error, worst_magnitude
+from measure.wakeup import bursts, first_code_error, top_plate_extremes, worst_magnitude
 
 
 def test_settled_burst_has_no_error():
@@ -36,3 +36,16 @@ def test_bursts_split_at_power_down():
     codes = np.array([10, 11, 20, 21, 22])
     groups = bursts(done, codes, wake_times=np.array([0.5, 4.5]), sleep_times=np.array([3.0]))
     assert [list(group) for group in groups] == [[10, 11], [20, 21, 22]]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_top_plate_extremes_take_either_side(order):
+    topp = np.array([0.6, -0.12, 0.9])[::order]
+    topn = np.array([0.3, 1.07, 0.2])[::order]
+    assert top_plate_extremes(topp, topn) == (pytest.approx(-0.12), pytest.approx(1.07))
+    assert top_plate_extremes(topn, topp) == (pytest.approx(-0.12), pytest.approx(1.07))
+
+
+def test_top_plate_extremes_need_samples():
+    with pytest.raises(MeasurementError, match="no top-plate samples"):
+        top_plate_extremes(np.array([]), np.array([]))

@@ -29,18 +29,22 @@ The following sketch shows the signal path.
 
 The table below gives the first measured figures. Each comes from the
 transistor schematic of every analog block, with the sequencer's RTL in
-d_cosim for the whole-circuit rows, and from `signoff sim` runs of one bench
-at one corner; the whole sign-off run of CI gives them at every corner.
+d_cosim for the whole-circuit rows, from one whole `signoff run` on a clean
+clone. The top-plate figures are the records of that run measured again with
+the current wake-up measurement; the comparator figure at ss_cold is from a
+`signoff sim` run.
 
 | Row | Limit | Value | Corner | From |
 |---|---|---|---|---|
 | conversion_typ, code error | at most 1.5 LSB | 0.375 LSB | tt | schematic |
-| conversion_corners, code error | at most 3 LSB | 0.375 LSB | tt, ss_cold | schematic |
-| comparator_offset, mean and 3 sigma of 30 samples | within 15 mV | 10.1 mV (tt), 9.0 mV (ss_cold) | tt, ss_cold | schematic |
-| wakeup, first-code error | at most 3 LSB | WAKE_VALUE | ff_hot, 95 C | schematic |
-| droop over 50 us | at most 0.9 mV | -0.03 mV (1.14 V), -0.17 mV (1.26 V), a rise | ff_hot | schematic |
-| pd_current (stretch) | at most 2 uA | 0.53 uA | ff_hot, 95 C | schematic |
-| analog_power (stretch) | at most 0.7 mW | 0.046 mW | tt | schematic |
+| conversion_corners, code error | at most 3 LSB | 0.375, 0.375, 0.367 LSB | tt, ss_cold, ff_hot | schematic |
+| comparator_offset, mean and 3 sigma of 30 samples | within 15 mV | 10.09 mV (tt), 8.97 mV (ss_cold) | tt, ss_cold | schematic |
+| wakeup, first-code error | at most 3 LSB | 0, 0, 1 LSB | tt, ss_cold, ff_hot at 95 C | schematic |
+| top_plate_low (own row) | at least -0.25 V | -0.115, -0.131, -0.091 V | tt, ss_cold, ff_hot at 95 C | schematic |
+| top_plate_high (own row) | at most 1.14 V | 1.075, 1.070, 1.085 V | tt, ss_cold, ff_hot at 95 C | schematic |
+| droop over 50 us | at most 0.9 mV | -0.033 mV (1.14 V), -0.173 mV (1.26 V), a rise | ff_hot | schematic |
+| pd_current (stretch) | at most 2 uA | 0.100, 0.016, 0.526 uA | tt, ss_cold, ff_hot at 95 C | schematic |
+| analog_power (stretch) | at most 0.7 mW | 0.0456 mW (VDD 30.2 uA, VREF 10.4 uA) | tt | schematic |
 | SNDR, model match, logic and flow rows | see signoff/pending | not built yet | | |
 
 The design has no feedback amplifier and no self-biased block, so it has no
@@ -68,6 +72,7 @@ The macro requires the following of the system around it.
 | VREF valid after PD rises | at least 10 ns |
 | VREF within 1 mV of 0.9 V after PD falls | at most 20 ns |
 | CLK running after PD rises | at least 8 cycles (53 ns), for the park sequence |
+| RST_N asserted | only at power-up or with PD high, since reset parks the bottom plates at once |
 | First DONE after PD falls | about 58 cycles (390 ns) |
 
 ## 3 Tools
@@ -90,17 +95,18 @@ make test
 
 Each bench is a plain ngspice deck under benches/, run by `signoff` at the
 corners of its rows (`make sim BENCH=NAME CORNER=tt` runs one). The table below
-lists them with the ngspice analysis time of the runs made so far.
+lists them with the ngspice analysis time of the clean-clone sign-off run, on
+8 cores shared by all its runs.
 
 | Bench | Content | Analysis time (s) |
 |---|---|---|
-| conversion | whole circuit, 16 conversions: a settling one, then -0.85 V, 0 V and +0.85 V as groups of four at 1/8 and 3/8 LSB either side, and -0.5, +0.07 and +0.6 V | 594 (ss_cold) |
-| comparator | comparator with 2.1 pF source capacitance and its logic load; offset from slow ramps at 0.2 V common mode, decision times at 0.2 and 0.6 V common mode | about 6 a sample |
-| wakeup | whole circuit, three power-downs of 50 us with CLK stopped, each followed by eight conversions of -0.72, +0.72 and +0.85 V | WAKE_TIME |
-| droop | reference hold and both CDAC sides in power-down for 50 us, VREF pin at 0 V; prints each device's current on VREFH | about 5 |
-| pd_current | whole circuit, supply and VREF current in the last microsecond of five after PD rises | not recorded |
-| power | whole circuit, VDD and VREF power over the last ten of fourteen conversions at 10 MS/s | 425 (tt) |
-| sampling_switch | both sampling switches onto 2.1 pF loads; on-resistance, track error, largest device voltage | about 10 |
+| conversion | whole circuit, 16 conversions: a settling one, then -0.85 V, 0 V and +0.85 V as groups of four at 1/8 and 3/8 LSB either side, and -0.5, +0.07 and +0.6 V | 739, 778, 698 (tt, ss_cold, ff_hot) |
+| comparator | comparator with 2.1 pF source capacitance and its logic load; offset from slow ramps at 0.2 V common mode, decision times at 0.2 and 0.6 V common mode | about 6 a sample (tt) |
+| wakeup | whole circuit, three power-downs of 50 us with CLK stopped, each followed by at least eight conversions of -0.72, +0.72 and +0.85 V | 1474, 1526, 1530 (tt, ss_cold, ff_hot at 95 C) |
+| droop | reference hold and both CDAC sides in power-down for 50 us, VREF pin at 0 V; prints each device's current on VREFH | 7 and 5 (ff_hot at 1.14 and 1.26 V) |
+| pd_current | whole circuit, supply and VREF current in the last microsecond of five after PD rises | 223, 239, 232 (tt, ss_cold, ff_hot at 95 C) |
+| power | whole circuit, VDD and VREF power over the last ten of fourteen conversions at 10 MS/s | 514 (tt) |
+| sampling_switch | both sampling switches onto 2.1 pF loads; on-resistance, track error, largest device voltage | 7 to 12 (tt, ss_cold, ff_hot), run by `make sim` only, since no row uses it |
 
 The whole-circuit benches run at reltol 1e-3 and set their maximum time step,
 for the reasons in the design notes. They exceed the plan's 300 s of CPU a run.
