@@ -18,7 +18,7 @@ CREF  vref 0 2p
 * -----------------------------------------------------------------------------
 * Clock, reset and power-down through kit buffers
 * -----------------------------------------------------------------------------
-* PD rises in the third conversion; the clock stops 100 ns later.
+* PD rises in the fourth conversion; the clock stops 100 ns later.
 VCLK  clk_src 0 pulse(0 {vdd} 0 100p 100p 3.2333n 6.6667n 113)
 XBCLK clk clk_src vdd_tb 0 sg13g2_buf_4
 VRST  rst_src 0 pwl(0 0 20n 0 20.2n {vdd})

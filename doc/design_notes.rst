@@ -71,6 +71,10 @@ The following failures were met on the comparator bench (schematic).
    * - Set and reset rose together to about 1 V at 0.1 mV input.
      - Both regenerative nodes dip to about 0.5 V before splitting.
      - Low-threshold inverters; the common rise is at most 0.25 V.
+   * - The comparator bench took 160 s with one fine ramp.
+     - A 10 ps print step capped the internal step.
+     - Three ramps of 4, 0.8 and 0.2 mV steps and a stretched clock period;
+       about 8 s a sample.
    * - Offset sigma 3.9 mV with 1.1 um2 input devices.
      - Channel-length mismatch of the 0.3 um input devices adds about 1.2 mV.
      - 1.5 um2 input devices and a 0.4 um tail, sigma 3.24 mV over 30 samples.
@@ -94,13 +98,36 @@ The following failures were met on the droop bench (schematic).
        during the hold.
      - The header turned off fast while the rail still moved.
      - Weak, long pull-ups open the header over about 40 ns.
+   * - The droop bench took 167 s of analysis.
+     - A 1 ns print step also capped the internal step through 50 us.
+     - A 50 ns step; about 6 s a run.
    * - Device currents read from the PSP model were swapped.
      - A device conducting with source and drain reversed reports its
        terminal currents swapped.
      - The hold switch has VREFH as its source, and the header's share is
        taken as the balance of the VREFH node.
 
-4 Whole circuit
+4 Sequencer
+===========
+
+The following failure was met in an RTL simulation of the sequencer with an
+ideal comparator model, before the whole-circuit runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - After a PD pulse shorter than the park sequence, the wake-up lowered
+       every bottom plate with SAMPLE low.
+     - Parking was cut short when the synchroniser cleared, and the wake-up
+       began from part-lowered plates.
+     - A mode register (RUN, PARK, SLEEP, WAKE) in which PARK always runs to
+       its end, and PD during WAKE returns to PARK.
+
+5 Whole circuit
 ===============
 
 The following failures were met on the whole-circuit benches (schematic with

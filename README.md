@@ -71,7 +71,7 @@ The macro requires the following of the system around it.
 | VREF within 1 mV of 0.9 V after PD falls | at most 20 ns |
 | CLK running after PD rises | at least 8 cycles (53 ns), for the park sequence |
 | RST_N asserted | only at power-up or with PD high, since reset parks the bottom plates at once |
-| First DONE after PD falls | about 58 cycles (390 ns) |
+| First DONE after PD falls | about 58 cycles (390 ns), from an RTL simulation of the sequencer |
 
 ## 3 Tools
 
@@ -99,12 +99,12 @@ lists them with the ngspice analysis time of the clean-clone sign-off run, on
 | Bench | Content | Analysis time (s) |
 |---|---|---|
 | conversion | whole circuit, 16 conversions: a settling one, then -0.85 V, 0 V and +0.85 V as groups of four at 1/8 and 3/8 LSB either side, and -0.5, +0.07 and +0.6 V | 559, 690, 601 (tt, ss_cold, ff_hot) |
-| comparator | comparator with 2.1 pF source capacitance and its logic load; offset from slow ramps at 0.2 V common mode, decision times at 0.2 and 0.6 V common mode | about 6 a sample (tt) |
+| comparator | comparator with 2.1 pF source capacitance and its logic load; offset from slow ramps at 0.2 V common mode, decision times at 0.2 and 0.6 V common mode | 7.6 a sample on average, whole run (tt, 30 samples) |
 | wakeup | whole circuit, three power-downs of 50 us with CLK stopped, each followed by at least eight conversions of -0.72, +0.72 and +0.85 V | 1566, 1533, 1581 (tt, ss_cold, ff_hot at 95 C) |
-| droop | reference hold and both CDAC sides in power-down for 50 us, VREF pin at 0 V; droop from 200 ns after PD rises, after the switch-off step (printed apart as entry_mv, about +1.8 mV); prints each device's current on VREFH | 7 and 5 (ff_hot at 1.14 and 1.26 V) |
+| droop | reference hold and both CDAC sides in power-down for 50 us, VREF pin at 0 V; droop from 200 ns after PD rises, after the switch-off step (printed apart as entry_mv, about +1.8 mV); prints each device's current on VREFH | 6.0 and 5.7 (ff_hot at 1.14 and 1.26 V) |
 | pd_current | whole circuit, supply and VREF current in the last microsecond of five after PD rises | 199, 206, 234 (tt, ss_cold, ff_hot at 95 C) |
-| power | whole circuit, VDD and VREF power over the last ten of fourteen conversions at 10 MS/s | 510 (tt) |
-| sampling_switch | both sampling switches onto 2.1 pF loads; on-resistance, track error, largest device voltage | 7 to 12 (tt, ss_cold, ff_hot), run by `make sim` only, since no row uses it |
+| power | whole circuit, VDD and VREF power over the last ten of twelve conversions at 10 MS/s | 510 (tt) |
+| sampling_switch | both sampling switches onto 2.1 pF loads; on-resistance, track error, largest device voltage | 7 to 12 (tt, ss_cold, ff_hot, from `signoff sim` runs); the sign-off skips it, since no row uses it |
 
 The whole-circuit benches run at reltol 1e-3 and set their maximum time step,
 for the reasons in the design notes. They exceed the plan's 300 s of CPU a run.
