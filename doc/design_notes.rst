@@ -110,8 +110,9 @@ The following failures were met on the droop bench (schematic).
 4 Sequencer
 ===========
 
-The following failure was met in an RTL simulation of the sequencer with an
-ideal comparator model, before the whole-circuit runs.
+The following failure was found in the first draft of the sequencer by working
+a PD pulse shorter than the park sequence through it by hand; the draft was
+not simulated with it.
 
 .. list-table::
    :header-rows: 1
