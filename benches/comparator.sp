@@ -3,8 +3,6 @@ comparator offset and decision time
 * comparator.sp  Comparator offset ramp and decision times
 * =============================================================================
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-
 * -----------------------------------------------------------------------------
 * Parameters
 * -----------------------------------------------------------------------------

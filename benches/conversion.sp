@@ -3,7 +3,6 @@ conversion: whole SAR ADC, six DC inputs with mean-code groups
 * conversion.sp  Whole-circuit DC conversion bench
 * =============================================================================
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../circuits/sar_adc.sp
 
 * -----------------------------------------------------------------------------

@@ -3,8 +3,6 @@ droop: held reference through 50 us of power-down
 * droop.sp  Held-reference droop and leakage in power-down
 * =============================================================================
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-
 * power-down edge, mirrored in the control section
 .param tpd = 1u
 
@@ -78,28 +76,25 @@ let time_window = time_end - 10u
 save v(vdd) v(pd) v(vref_pin) v(vrefh) v(vrefr)
 save @n.xref.xhold.nsg13_lv_pmos[ise] @c.xref.cwvrefh[i]
 save @c.xref.xdecap1.c1[i] @c.xref.xdecap2.c1[i] @c.xref.xdecap3.c1[i] @c.xref.xdecap4.c1[i] @c.xref.xdecap5.c1[i] @c.xref.xdecap6.c1[i] @c.xref.xdecap7.c1[i] @c.xref.xdecap8.c1[i]
+save @c.xref.xrailcap.c1[i] @c.xref.cwvrefr[i]
 save @c.xref.xdecap9.c1[i] @c.xref.xdecap10.c1[i] @c.xref.xdecap11.c1[i] @c.xref.xdecap12.c1[i] @c.xref.xdecap13.c1[i] @c.xref.xdecap14.c1[i] @c.xref.xdecap15.c1[i] @c.xref.xdecap16.c1[i]
-save @n.xcdacp.xd0.xmp.nsg13_lv_pmos[ise] @n.xcdacp.xd1.xmp.nsg13_lv_pmos[ise] @n.xcdacp.xd2.xmp.nsg13_lv_pmos[ise] @n.xcdacp.xd3.xmp.nsg13_lv_pmos[ise] @n.xcdacp.xd4.xmp.nsg13_lv_pmos[ise]
-save @n.xcdacp.xd5.xmp.nsg13_lv_pmos[ise] @n.xcdacp.xd6.xmp.nsg13_lv_pmos[ise] @n.xcdacp.xd7.xmp.nsg13_lv_pmos[ise] @n.xcdacp.xd8.xmp.nsg13_lv_pmos[ise] @n.xcdacp.xd9.xmp.nsg13_lv_pmos[ise]
-save @n.xcdacn.xd0.xmp.nsg13_lv_pmos[ise] @n.xcdacn.xd1.xmp.nsg13_lv_pmos[ise] @n.xcdacn.xd2.xmp.nsg13_lv_pmos[ise] @n.xcdacn.xd3.xmp.nsg13_lv_pmos[ise] @n.xcdacn.xd4.xmp.nsg13_lv_pmos[ise]
-save @n.xcdacn.xd5.xmp.nsg13_lv_pmos[ise] @n.xcdacn.xd6.xmp.nsg13_lv_pmos[ise] @n.xcdacn.xd7.xmp.nsg13_lv_pmos[ise] @n.xcdacn.xd8.xmp.nsg13_lv_pmos[ise] @n.xcdacn.xd9.xmp.nsg13_lv_pmos[ise]
 
 tran 50n 51.3u
 
 * currents leaving vrefh, or vrefr for the CDAC drivers; positive discharges
 * The header reverses source and drain as vrefr crosses vrefh, and the model
 * then reports its terminal currents swapped, so its share is the balance of
-* vrefh: what the hold switch and the capacitors do not carry.
+* vrefh: what the hold switch and the capacitors do not carry. The CDAC's
+* share is in turn the balance of vrefr, so no probe names a device inside a
+* drawn block, whose extracted devices are renumbered.
 let hold_out   = -@n.xref.xhold.nsg13_lv_pmos[ise]
 let charging   = @c.xref.xdecap1.c1[i] + @c.xref.xdecap2.c1[i] + @c.xref.xdecap3.c1[i] + @c.xref.xdecap4.c1[i] + @c.xref.xdecap5.c1[i] + @c.xref.xdecap6.c1[i] + @c.xref.xdecap7.c1[i] + @c.xref.xdecap8.c1[i]
 let charging   = charging + @c.xref.xdecap9.c1[i] + @c.xref.xdecap10.c1[i] + @c.xref.xdecap11.c1[i] + @c.xref.xdecap12.c1[i] + @c.xref.xdecap13.c1[i] + @c.xref.xdecap14.c1[i] + @c.xref.xdecap15.c1[i] + @c.xref.xdecap16.c1[i]
 let charging   = charging + @c.xref.cwvrefh[i]
 let decap_out  = -charging
 let header_out = -hold_out - charging
-let cdac_out   = -(@n.xcdacp.xd0.xmp.nsg13_lv_pmos[ise] + @n.xcdacp.xd1.xmp.nsg13_lv_pmos[ise] + @n.xcdacp.xd2.xmp.nsg13_lv_pmos[ise] + @n.xcdacp.xd3.xmp.nsg13_lv_pmos[ise] + @n.xcdacp.xd4.xmp.nsg13_lv_pmos[ise])
-let cdac_out   = cdac_out - (@n.xcdacp.xd5.xmp.nsg13_lv_pmos[ise] + @n.xcdacp.xd6.xmp.nsg13_lv_pmos[ise] + @n.xcdacp.xd7.xmp.nsg13_lv_pmos[ise] + @n.xcdacp.xd8.xmp.nsg13_lv_pmos[ise] + @n.xcdacp.xd9.xmp.nsg13_lv_pmos[ise])
-let cdac_out   = cdac_out - (@n.xcdacn.xd0.xmp.nsg13_lv_pmos[ise] + @n.xcdacn.xd1.xmp.nsg13_lv_pmos[ise] + @n.xcdacn.xd2.xmp.nsg13_lv_pmos[ise] + @n.xcdacn.xd3.xmp.nsg13_lv_pmos[ise] + @n.xcdacn.xd4.xmp.nsg13_lv_pmos[ise])
-let cdac_out   = cdac_out - (@n.xcdacn.xd5.xmp.nsg13_lv_pmos[ise] + @n.xcdacn.xd6.xmp.nsg13_lv_pmos[ise] + @n.xcdacn.xd7.xmp.nsg13_lv_pmos[ise] + @n.xcdacn.xd8.xmp.nsg13_lv_pmos[ise] + @n.xcdacn.xd9.xmp.nsg13_lv_pmos[ise])
+let rail_charging = @c.xref.xrailcap.c1[i] + @c.xref.cwvrefr[i]
+let cdac_out   = header_out - rail_charging
 let rail_offset = v(vrefr) - v(vrefh)
 let half_vdd    = v(vdd)[0]/2
 

@@ -3,7 +3,6 @@ pd_current: whole SAR ADC, supply and reference current in power-down
 * pd_current.sp  Whole-circuit power-down current bench
 * =============================================================================
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../circuits/sar_adc.sp
 
 * -----------------------------------------------------------------------------

@@ -3,7 +3,6 @@ power: whole SAR ADC, supply and reference power at 10 MS/s
 * power.sp  Whole-circuit power bench over ten conversions
 * =============================================================================
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../circuits/sar_adc.sp
 
 * -----------------------------------------------------------------------------

@@ -3,8 +3,6 @@ sampling_switch: both bootstrapped switches tracking onto CDAC top plates
 * sampling_switch.sp  Both sampling switches tracking onto top-plate loads
 * =============================================================================
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-
 * -----------------------------------------------------------------------------
 * Timing
 * -----------------------------------------------------------------------------

@@ -3,7 +3,6 @@ wakeup: whole SAR ADC, first codes after three 50 us power-downs
 * wakeup.sp  Whole-circuit wake-up bench
 * =============================================================================
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../circuits/sar_adc.sp
 
 * -----------------------------------------------------------------------------
