@@ -115,9 +115,16 @@ XG30 top bottom cdac_units8
 * -----------------------------------------------------------------------------
 * The PMOS body sits on VDD while its source is on the 0.9 V rail, so a driver
 * input at VDD holds it off by 0.24 V or more.
-.subckt cdac_driver in out vrefr vdd vss wn=0.3u wp=0.3u
-XMN out in vss  vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
-XMP out in vrefr vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+* Fingers as drawn: drains on every other diffusion from the right, so the
+* junction estimates follow the layout's finger pattern.
+.subckt cdac_driver in out vrefr vdd vss wn=0.3u wp=0.3u nfn=1 nfp=1
+.param fn={wn/nfn} fp={wp/nfp}
+.param dn={floor(nfn/2)+1} sn={nfn-floor(nfn/2)}
+.param dp={floor(nfp/2)+1} sp={nfp-floor(nfp/2)}
+XMN out in vss   vss sg13_lv_nmos w={wn} l=0.13u ng={nfn}
++ as={sn*fn*0.36u} ad={dn*fn*0.36u} ps={sn*2*(fn+0.36u)} pd={dn*2*(fn+0.36u)}
+XMP out in vrefr vdd sg13_lv_pmos w={wp} l=0.13u ng={nfp}
++ as={sp*fp*0.36u} ad={dp*fp*0.36u} ps={sp*2*(fp+0.36u)} pd={dp*2*(fp+0.36u)}
 .ends cdac_driver
 
 * -----------------------------------------------------------------------------
@@ -140,28 +147,20 @@ XGD  top vrefr cdac_units1
 
 * drivers
 * NMOS width follows the group for one settling time constant (about 0.15 ns at
-* ss_cold) in every group; the PMOS restores during tracking and gets the same.
-XD0  d0 b0 vrefr vdd vss cdac_driver wn=4u    wp=4u
-XD1  d1 b1 vrefr vdd vss cdac_driver wn=2.2u  wp=2.2u
-XD2  d2 b2 vrefr vdd vss cdac_driver wn=1.1u  wp=1.1u
-XD3  d3 b3 vrefr vdd vss cdac_driver wn=0.7u  wp=0.7u
-XD4  d4 b4 vrefr vdd vss cdac_driver wn=0.3u  wp=0.3u
-XD5  d5 b5 vrefr vdd vss cdac_driver wn=0.3u  wp=0.3u
-XD6  d6 b6 vrefr vdd vss cdac_driver wn=0.3u  wp=0.3u
-XD7  d7 b7 vrefr vdd vss cdac_driver wn=0.3u  wp=0.3u
-XD8  d8 b8 vrefr vdd vss cdac_driver wn=0.3u  wp=0.3u
-XD9  d9 b9 vrefr vdd vss cdac_driver wn=0.3u  wp=0.3u
+* ss_cold) in every group. The PMOS, with 0.9 V of gate drive and its body
+* 0.24 V above its source, needs 5.5 times the NMOS width for the same
+* on-resistance at ss_cold (3.8 at ff_hot, DC runs of single devices). An
+* equal PMOS let the falling 240 group drag the held 128 group's plate from
+* 0.9 to 0.22 V (cdac_settle at ss_cold, schematic).
+XD0  d0 b0 vrefr vdd vss cdac_driver wn=4u    nfn=2 wp=22u   nfp=11  $ 240 units, 5.5 x NMOS
+XD1  d1 b1 vrefr vdd vss cdac_driver wn=2.2u  nfn=2 wp=12u   nfp=6   $ 128 units, 5.5 x NMOS
+XD2  d2 b2 vrefr vdd vss cdac_driver wn=1.1u  nfn=1 wp=6u    nfp=3   $ 64 units, 5.5 x NMOS
+XD3  d3 b3 vrefr vdd vss cdac_driver wn=0.7u  nfn=1 wp=4u    nfp=2   $ 40 units, 5.7 x NMOS
+XD4  d4 b4 vrefr vdd vss cdac_driver wn=0.3u  nfn=1 wp=1.6u  nfp=1   $ 16 units, minimum NMOS, 5.3 x
+XD5  d5 b5 vrefr vdd vss cdac_driver wn=0.3u  nfn=1 wp=1.6u  nfp=1   $ 8 units, as above
+XD6  d6 b6 vrefr vdd vss cdac_driver wn=0.3u  nfn=1 wp=1.6u  nfp=1   $ 8 units, as above
+XD7  d7 b7 vrefr vdd vss cdac_driver wn=0.3u  nfn=1 wp=1.6u  nfp=1   $ 4 units, as above
+XD8  d8 b8 vrefr vdd vss cdac_driver wn=0.3u  nfn=1 wp=1.6u  nfp=1   $ 2 units, as above
+XD9  d9 b9 vrefr vdd vss cdac_driver wn=0.3u  nfn=1 wp=1.6u  nfp=1   $ 1 unit, as above
 
-* wire loads, estimated
-CWT  top vss 25f
-CW0  b0  vss 40f
-CW1  b1  vss 22f
-CW2  b2  vss 12f
-CW3  b3  vss 8f
-CW4  b4  vss 4f
-CW5  b5  vss 3f
-CW6  b6  vss 3f
-CW7  b7  vss 2f
-CW8  b8  vss 2f
-CW9  b9  vss 2f
 .ends cdac

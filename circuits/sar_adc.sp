@@ -59,13 +59,15 @@ ABOUT [
 + ] logic_out
 
 * output cells of the sequencer
+* The 240 and 64 groups' drivers have wide PMOS gates: buf_2 gave the 240
+* group's input a 154 ps edge at ss_cold (cdac_settle bench, schematic).
 XOSAM sample  l_sample  vdd vss sg13g2_buf_4
 XOCMP cmp_clk l_cmp_clk vdd vss sg13g2_buf_4
 XOHLD hold_en l_hold_en vdd vss sg13g2_buf_1
 XORAL rail_en l_rail_en vdd vss sg13g2_buf_1
-XODP0 dp0 l_dp0 vdd vss sg13g2_buf_2
+XODP0 dp0 l_dp0 vdd vss sg13g2_buf_4
 XODP1 dp1 l_dp1 vdd vss sg13g2_buf_2
-XODP2 dp2 l_dp2 vdd vss sg13g2_buf_1
+XODP2 dp2 l_dp2 vdd vss sg13g2_buf_2
 XODP3 dp3 l_dp3 vdd vss sg13g2_buf_1
 XODP4 dp4 l_dp4 vdd vss sg13g2_buf_1
 XODP5 dp5 l_dp5 vdd vss sg13g2_buf_1
@@ -73,9 +75,9 @@ XODP6 dp6 l_dp6 vdd vss sg13g2_buf_1
 XODP7 dp7 l_dp7 vdd vss sg13g2_buf_1
 XODP8 dp8 l_dp8 vdd vss sg13g2_buf_1
 XODP9 dp9 l_dp9 vdd vss sg13g2_buf_1
-XODN0 dn0 l_dn0 vdd vss sg13g2_buf_2
+XODN0 dn0 l_dn0 vdd vss sg13g2_buf_4
 XODN1 dn1 l_dn1 vdd vss sg13g2_buf_2
-XODN2 dn2 l_dn2 vdd vss sg13g2_buf_1
+XODN2 dn2 l_dn2 vdd vss sg13g2_buf_2
 XODN3 dn3 l_dn3 vdd vss sg13g2_buf_1
 XODN4 dn4 l_dn4 vdd vss sg13g2_buf_1
 XODN5 dn5 l_dn5 vdd vss sg13g2_buf_1
