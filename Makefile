@@ -9,7 +9,7 @@ BENCH   ?= conversion
 CORNER  ?= tt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup rtl test signoff sim clean
+.PHONY: setup rtl layout plots rules test signoff sim clean
 
 # -----------------------------------------------------------------------------
 # Tools
@@ -20,7 +20,7 @@ $(VENV)/.done:
 	apt-get update -qq
 	apt-get install -y -qq make python3 python3-venv
 	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install --no-cache-dir --quiet numpy pytest
+	$(PYTHON) -m pip install --no-cache-dir --quiet numpy pytest klayout
 	touch $@
 
 # -----------------------------------------------------------------------------
@@ -33,15 +33,39 @@ build/rtl/sar_sequencer_cosim.vvp: rtl/sar_sequencer.sv benches/cosim/sar_sequen
 	iverilog -g2012 -Wall -o $@ $^
 
 # -----------------------------------------------------------------------------
+# CDAC layout and its picture
+# -----------------------------------------------------------------------------
+# Always redrawn: the script is the source, and a stale GDS would pass a check
+# that the script no longer meets.
+layout:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	mkdir -p build/layout
+	rm -f build/layout/cdac.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+		layout/cdac.tcl </dev/null > build/layout/magic.log 2>&1 \
+		|| { tail -5 build/layout/magic.log; exit 1; }
+	test -s build/layout/cdac.gds
+
+plots: setup layout
+	$(PYTHON) layout/plot_layout.py
+
+# -----------------------------------------------------------------------------
+# Own measurement of LU.b and wide-line spacing
+# -----------------------------------------------------------------------------
+# The drawn CDAC holds its drivers, so its cell must contain Activ.
+rules: setup layout
+	$(PYTHON) rules/layout_rules.py build/layout/cdac.gds cdac --require Activ
+
+# -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup rtl
+signoff: setup rtl layout
 	signoff run $(CONFIG)
 
-sim: setup rtl
+sim: setup rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 clean:
