@@ -107,12 +107,74 @@ The following failures were met on the droop bench (schematic).
      - The hold switch has VREFH as its source, and the header's share is
        taken as the balance of the VREFH node.
 
-4 Sequencer
+4 CDAC
+======
+
+The following failures were met on the cdac_settle bench and in drawing the
+CDAC side (Magic, the kit's KLayout deck and the sign-off's LVS).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Held bottom plates were dragged from 0.9 V to 0.22 V when the 240
+       group fell, 10.8 LSB of error at decision 1 at ss_cold (schematic).
+     - The driver PMOS was as wide as the NMOS, but with 0.9 V of gate drive
+       and its body 0.24 V above its source it has about 5.5 times the
+       NMOS's on-resistance.
+     - PMOS at about 5.5 times the NMOS width.
+   * - The 240 group's driver input had a 154 ps edge at ss_cold.
+     - A buf_2 drove 26 um of gate.
+     - buf_4 on DP0 and DN0, buf_2 on DP2 and DN2.
+   * - The first conversion of the bench started with VREFH 10 mV high.
+     - The operating point leaves the top plates far from the input.
+     - An unmeasured conversion first.
+   * - The first settling figure, the top plates' movement over each
+       evaluation, read 0.69 LSB on the extracted CDAC at ss_cold.
+     - The figure held the reference's own recovery through the hold switch
+       (time constant about 35 ns) after each group's charge, not only the
+       DAC's settling.
+     - The row reads the bottom plates' distance from their targets at the
+       start of each evaluation; the movement is still printed
+       (evaluation_move_lsb), and the reference at each decision goes to the
+       model.
+   * - M1.b, M2.b and V1.b on 0.3 um fingers.
+     - The generator puts the gate contact close to the source and drain
+       contacts of narrow fingers.
+     - Gate contact 0.36 um from the gate.
+   * - M1.d on fingers under 0.5 um.
+     - The generator's contact pads are below the Metal1 area rule.
+     - The script enlarges them.
+   * - M3.b on single-finger drivers.
+     - The input's Metal3 came within 0.16 um of the output's.
+     - The output runs 0.3 um further out.
+   * - M2.b with PMOS four times wider.
+     - A gate link between the two gate bars left notches beside the
+       generator's Via1 pads.
+     - Both bars run on to a link beside the devices.
+   * - The kit's TopVia1 procedure refused the via boxes.
+     - It expects internal units.
+     - The script paints the kit's via types directly.
+   * - Top plate to VSS was 30.1 fF in the first draw.
+     - The dummy ring's Metal5 and TopMetal1 stood 2 um from the array.
+     - Ring rows 5 um off the array and a Metal4 shield under each plate
+       gap: 24.5 fF.
+   * - The extra top-plate coupling per unit varied by +1.2 % (top row) and
+       -0.5 % (outer columns) of a unit, and the two largest groups ran about
+       3 % low.
+     - Edge cells and Metal3 tracks were seen through plate gaps.
+     - Edge cells shared among the groups in proportion to their size, and
+       the shield: spread within 0.17 % of a unit.
+
+5 Sequencer
 ===========
 
-The following failure was found in the first draft of the sequencer by working
-a PD pulse shorter than the park sequence through it by hand; the draft was
-not simulated with it.
+The following failure was found in the first draft of the sequencer by tracing
+a PD pulse shorter than the park sequence through its RTL as text; the draft
+was not simulated with it.
 
 .. list-table::
    :header-rows: 1
@@ -128,7 +190,7 @@ not simulated with it.
      - A mode register (RUN, PARK, SLEEP, WAKE) in which PARK always runs to
        its end, and PD during WAKE returns to PARK.
 
-5 Whole circuit
+6 Whole circuit
 ===============
 
 The following failures were met on the whole-circuit benches (schematic with
@@ -166,3 +228,32 @@ the sequencer in d_cosim).
        sampling switches off.
      - The top-plate extremes are taken from the first sampling instant on;
        RST_N is asserted only at power-up or in power-down.
+
+7 Own layout-rule script
+========================
+
+The following failures were met while writing the script that measures LU.b
+and the wide-line spacing rules (its tests, KLayout Python module).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A 0.21 um gap beside a wide line was not found.
+     - The separation check between the wide part and its own layer sees no
+       gap where the two inputs overlap.
+     - A space check on the layer, with the pairs matched against the edges
+       beside the wide part.
+   * - Spaces were reported through other metal.
+     - The edge-to-edge separation check has no shielding.
+     - The shielded space check.
+   * - A kit memory macro took 46 s.
+     - Space checks on every layer and shape.
+     - Layers with no wide line are skipped and only shapes near wide lines
+       are checked: 14.5 s.
+   * - The bisection stopped with an error at a 0.005 um database unit.
+     - A 0.001 um step is off that grid.
+     - The step is rounded to the grid.

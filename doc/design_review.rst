@@ -9,8 +9,10 @@ SAR ADC macro: design review findings
 1 Findings
 ==========
 
-The plan was reviewed against the specification before design work, by working
-concrete cases through it by hand and with small behavioural models. The table
+The plan was read against the specification before design work. Concrete cases
+were worked through it as calculations and with small behavioural models of
+the decision sequence and the reference network; no transistor simulation was
+part of that review. The table
 below lists each failing case, its severity, the fix taken into the design and
 the test or run that covers it. "Later" marks a test that waits for a part not
 built yet; each such part is listed in the sign-off pending list.
@@ -151,3 +153,102 @@ real delay.
      - 0.40
    * - CDAC settling in the low half
      - 2.93
+
+3 Findings of the first whole circuit
+=====================================
+
+The whole circuit on the schematic, with the sequencer in d_cosim, was read
+and simulated at ss_cold after it first converted at every corner, with the
+top plates, VREFR, VREFH, CMP_CLK and Q saved. Two statements of the plan's
+review do not hold on the transistors: DAC settling within the half cycle (V2)
+and a reference ripple of about 0.35 mV rms (V3). The table below lists each
+finding, its fix and its test; "later" marks a test that waits for a part
+listed in the sign-off pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - The comparator is a double-tail dynamic comparator, not the specified
+       PMOS-input StrongARM with an SR latch.
+     - major
+     - A StrongARM with a current-limited tail and larger input and latch
+       devices; three recorded attempts before the double-tail may stay.
+     - later: comparator_offset row on the StrongARM
+   * - V2
+     - With the driver PMOS equal to the NMOS, on the 0.9 V rail with its body
+       on VDD, the 128 group's bottom plate is kicked from 0.9 V to 0.21 V
+       when the 240 group falls at ss_cold, and the differential top plate is
+       16.8 mV (9.5 LSB) off at decision 1.
+     - major
+     - Driver PMOS sized for the NMOS's time constant.
+     - cdac_settle row of the CDAC configuration, on the drawn CDAC, at every
+       corner
+   * - V3
+     - VREFH falls 6 mV in a conversion and VREFR dips to 887 mV at the 240
+       group's switch, at ss_cold.
+     - minor
+     - The model takes VREFR at each decision from a block run.
+     - cdac_settle prints VREFR at each decision; later: model_match and sndr
+   * - V4
+     - The droop figure leaves out the +1.8 mV hold step at power-down entry.
+     - minor
+     - Entry step and droop are printed side by side (entry_mv, droop_mv); the
+       wake-up row covers both.
+     - droop bench; later: datasheet
+   * - V5
+     - Project documents said that cases were worked "by hand".
+     - minor
+     - Documents say what was read or simulated.
+     - reading of doc/ and README
+   * - V6
+     - Decks included the standard cells by one machine's absolute path.
+     - minor
+     - The include is dropped; the sign-off supplies the kit's cells.
+     - every bench run by the sign-off
+   * - V7
+     - No whole-circuit mismatch run: the conversion row has seen only
+       nominal capacitors.
+     - minor
+     - A make target runs 8 fixed seeds at tt, with the result recorded.
+     - later: make mismatch
+   * - V8
+     - The decision is captured by several registers; after synthesis a late
+       Q can switch both DAC sides, neither, or leave the code out of step
+       with the DAC.
+     - major
+     - Q is captured once a decision; DAC and code derive from that register.
+     - later: logic bench (code equal to the DAC state at each DONE); flow
+       times the Q path
+   * - V9
+     - The benches give the comparator about 0.3 ns more than its budget; no
+       CLK duty cycle is required; decision times gate nothing.
+     - major
+     - Bridge delays equal to the budget, a duty-cycle requirement, and
+       decide_ns and decide_cm06_ns as own rows at every corner.
+     - later: those rows; conversion at ss_cold with budgeted delays
+   * - V10
+     - RST_N with PD while tracking parks every bottom plate at once with
+       SAMPLE low; TOPP heads for -0.7 V at -0.85 V input.
+     - major
+     - A reset that cannot step the plates with the switches off, or an
+       exact interface requirement.
+     - later: whole-circuit case read by top_plate_low and top_plate_high
+   * - V11
+     - A PD pulse shorter than a cycle lets HOLD_EN rise for one cycle while
+       the VREF pin may be off.
+     - minor
+     - HOLD_EN and RAIL_EN low while the synchroniser holds PD.
+     - later: logic bench with a 3 ns PD pulse
+   * - V12
+     - PD rising next to the edge that ends cycle 14 gives runt DONE and
+       output-clock pulses; clock-gate latches have no reset.
+     - minor
+     - Sequencer fix.
+     - later: reset test with CLK high; logic bench case

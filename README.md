@@ -78,8 +78,9 @@ The macro requires the following of the system around it.
 The project needs `signoff`, its sign-off command (`signoff help`). Only a run
 whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item stands in signoff/pending. The benches also need ngspice with
-d_cosim, Icarus Verilog and the ihp-sg13g2 kit under PDK_ROOT; `make setup`
-installs Make, Python's venv, NumPy and pytest.
+d_cosim, Icarus Verilog and the ihp-sg13g2 kit under PDK_ROOT, and the layout
+needs Magic with the kit's magicrc; `make setup` installs Make, Python's venv,
+NumPy, pytest and the KLayout Python module.
 
 Two commands set up a fresh machine. The first runs the main job (build,
 tests and sign-off), the second passes the tests alone.
@@ -104,12 +105,62 @@ lists them with the ngspice analysis time of the clean-clone sign-off run, on
 | droop | reference hold and both CDAC sides in power-down for 50 us, VREF pin at 0 V; droop from 200 ns after PD rises, after the switch-off step (printed apart as entry_mv, about +1.8 mV); prints each device's current on VREFH | 6.0 and 5.7 (ff_hot at 1.14 and 1.26 V) |
 | pd_current | whole circuit, supply and VREF current in the last microsecond of five after PD rises | 199, 206, 234 (tt, ss_cold, ff_hot at 95 C) |
 | power | whole circuit, VDD and VREF power over the last ten of twelve conversions at 10 MS/s | 510 (tt) |
+| cdac_settle | both CDAC sides with the reference hold, the sampling switches and the comparator in reset as their load; three conversions (+0.85, -0.85 and +0.07 V) with the sequencer's timing; bottom-plate settling error at the start of each evaluation, VREFR at each decision | ANALYSIS_SETTLE |
 | sampling_switch | both sampling switches onto 2.1 pF loads; on-resistance, track error, largest device voltage | 7 to 12 (tt, ss_cold, ff_hot, from `signoff sim` runs); the sign-off skips it, since no row uses it |
 
 The whole-circuit benches run at reltol 1e-3 and set their maximum time step,
 for the reasons in the design notes. They exceed the plan's 300 s of CPU a run.
 
-## 5 Documents
+## 5 Layout
+
+The CDAC side (cell cdac, 512 units and ten drivers) is drawn by the Magic
+script layout/cdac.tcl from the kit's cap_cmim and MOSFET generators;
+`make layout` writes build/layout/cdac.gds, and nothing generated is
+committed. Both sides of the macro are instances of this cell. Its own
+sign-off configuration, signoff/cdac.toml, runs the kit's KLayout DRC deck,
+LVS against circuits/cdac.sp and the extraction (capacitance only), and the
+cdac_settle row on the extracted netlist at every corner. Every bench of
+signoff/sar_adc.toml simulates the extracted CDAC in place of its schematic.
+The picture is doc/plots/cdac_layout.png, made by `make plots`.
+
+The units sit in an array of 32 by 16 on a pitch of 3.28 by 3.04 um. Every
+group is built from quads mirrored about both axes of the array, so its
+centroid is the array's centre; the 2-unit group, the 1-unit group and the
+dummy unit on VREFR share the centre quad. A ring of 100 dummy units with
+both plates on VSS surrounds the array, and edge cells are shared among the
+groups in proportion to their size. The top plate runs on TopMetal1 stripes,
+one per column. The bottom plates drop under their own Metal5 to Metal3
+tracks and Metal4 lines, which the plates shield from the top plate, and the
+drivers stand in a row along the lower edge with continuous substrate and
+well ties.
+
+The extracted figures below come from build/extracted/cdac.spice of
+`signoff extract signoff/cdac.toml cdac` (extracted layout, nominal
+capacitance).
+
+| Figure | Value |
+|---|---|
+| Cell size | 114.04 x 87.63 um (9993 um2) |
+| Top plate to VSS | 24.5 fF (1.2 % of a side) |
+| Top plate to VDD and the driver inputs | 0 fF |
+| Top plate to each bottom plate beyond the MIM devices | 0.276 to 0.284 fF a unit, about 6.7 % of every group's weight |
+| Bottom plate to bottom plate | 961 fF in all, 254 fF between the 240 and 128 groups |
+
+The script rules/layout_rules.py measures two of the kit's rules on the
+drawn cell by itself, apart from the kit's deck that the sign-off runs:
+every part of an N+ area outside NWell within 20 um of a contacted substrate
+tie (LU.b), and the space beside wide lines on Metal1 to Metal5 and
+TopMetal2. `make rules` runs it on the CDAC in CI, and it fails on any
+violation or on an input that it cannot read. It prints one line per rule,
+layer and condition with the count and the worst case, and exits as below.
+
+| Status | Meaning |
+|---|---|
+| 0 | no violation |
+| 1 | at least one violation |
+| 2 | cannot measure: missing or unreadable file, no such cell, or no Metal1 or other required layer |
+
+## 6 Documents
 
 - doc/design_review.rst: the failing cases of the plan's review and their fixes.
 - doc/design_notes.rst: the design failures met, with cause and fix.
