@@ -42,7 +42,7 @@ module sar_sequencer #(
 );
     localparam int LAST_CYCLE   = 14;
     localparam int PIN_WAIT     = 3;
-    localparam int RESTORE_END  = PIN_WAIT + 5;
+    localparam int RESTORE_END  = PIN_WAIT + 6;
     localparam int WAKE_END     = RESTORE_END + WAKE_CYCLES;
     localparam int PARK_END     = 7;
 
@@ -204,7 +204,7 @@ module sar_sequencer #(
     // Bottom-plate steps for park and restore
     // ---------------------------------------------------------------------------
     // Parking lowers 240, 128, then 64 with 40, then the small groups, one step
-    // a cycle after a cycle of tracking; restoring raises them in reverse.
+    // a cycle after a cycle of tracking.
     function automatic logic [9:0] lowered_groups(input logic [2:0] steps);
         case (steps)
             3'd0:    lowered_groups = 10'b00_0000_0000;
@@ -212,6 +212,22 @@ module sar_sequencer #(
             3'd2:    lowered_groups = 10'b00_0000_0011;
             3'd3:    lowered_groups = 10'b00_0000_1111;
             default: lowered_groups = 10'b11_1111_1111;
+        endcase
+    endfunction
+
+    // Restoring raises at most 128 units net a cycle: the 240 group rises in
+    // the cycle that lowers the 128 group again. The sampling switches hold the
+    // top plates at the input meanwhile, and the 240 group alone kicked them
+    // 0.14 V above it at ff_hot with the driver PMOS as now sized.
+    //   128 | 64, 40 | small groups | 240 up, 128 down | 128
+    function automatic logic [9:0] unrestored_groups(input logic [2:0] steps_left);
+        case (steps_left)
+            3'd0:    unrestored_groups = 10'b00_0000_0000;
+            3'd1:    unrestored_groups = 10'b00_0000_0010;
+            3'd2:    unrestored_groups = 10'b00_0000_0001;
+            3'd3:    unrestored_groups = 10'b11_1111_0001;
+            3'd4:    unrestored_groups = 10'b11_1111_1101;
+            default: unrestored_groups = 10'b11_1111_1111;
         endcase
     endfunction
 
@@ -223,11 +239,11 @@ module sar_sequencer #(
         else                    park_mask = lowered_groups(park_count - 3'd1);
 
         if (wake_count <= WAKE_BITS'(PIN_WAIT + 1))
-            restore_mask = lowered_groups(3'd4);
+            restore_mask = unrestored_groups(3'd5);
         else if (wake_count < WAKE_BITS'(RESTORE_END))
-            restore_mask = lowered_groups(3'(RESTORE_END - wake_count));
+            restore_mask = unrestored_groups(3'(RESTORE_END - wake_count));
         else
-            restore_mask = lowered_groups(3'd0);
+            restore_mask = unrestored_groups(3'd0);
     end
 
     // ---------------------------------------------------------------------------
