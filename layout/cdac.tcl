@@ -261,20 +261,35 @@ proc make_unit {} {
 # The gate contact sits 0.36 um from the gate, not the generator's 0.22 um,
 # because narrow fingers otherwise put it within Metal2 and Via1 space of the
 # source and drain contacts.
+#
+# The generator names a cell by a 30-bit hash of its parameter values, and
+# two sizes can share a name (PMOS 1.40 um x 2 and 1.80 um x 1 both give
+# sg13_lv_pmos_AMWS5F); the second is then drawn over the first and both
+# drivers short. Each cell is renamed after its size as soon as it is made,
+# and a size already made is reused.
 proc make_mos {type width fingers} {
+    set name cdac_${type}_w[string map {. p} $width]_nf$fingers
+    if {[cellname list exists $name] ne "0"} {
+        return $name
+    }
     if {$type eq "nmos"} {
         set contacts {topc 1 botc 0}
     } else {
         set contacts {topc 0 botc 1}
     }
-    return [magic::gencell_makecell sg13g2::sg13_lv_$type w $width l 0.13 nf $fingers \
-                guard 0 conn_gates 1 gate_to_polycont 0.36 doports 0 {*}$contacts]
+    set generated [magic::gencell_makecell sg13g2::sg13_lv_$type w $width l 0.13 nf $fingers \
+                       guard 0 conn_gates 1 gate_to_polycont 0.36 doports 0 {*}$contacts]
+    cellname rename $generated $name
+    return $name
 }
 
 # Fingers for a width: the fewest that keep each under finger_max and on the
-# 10 nm grid, so the drawn total equals the schematic's.
+# 10 nm grid, so the drawn total equals the schematic's. The width is made a
+# double first, because an entry written as 7 would otherwise divide as an
+# integer and draw four fingers of 1 um.
 proc fingers_for {width} {
     global finger_max
+    set width [expr {double($width)}]
     set fingers [expr {int(ceil($width / $finger_max - 1e-9))}]
     for {set tries 0} {$tries < 8} {incr tries} {
         set finger [expr {$width / $fingers}]
