@@ -141,6 +141,17 @@ CDAC side (Magic, the kit's KLayout deck and the sign-off's LVS).
        start of each evaluation; the movement is still printed
        (evaluation_move_lsb), and the reference at each decision goes to the
        model.
+   * - With the PMOS resized and the CDAC drawn, the top plate reached
+       1.166 V at ff_hot in the wake-up bench (own row, at most 1.14 V).
+     - The wake-up restore raised the 240 group in one step with the sampling
+       switches on; the stronger PMOS moved the plate faster than the switch
+       and the 100 ohm source could hold the top plate at the input.
+     - PMOS at 2.5 times the NMOS cut the kick to 1.11 V but left 4.6 LSB of
+       settling error on the extracted CDAC at ss_cold, so the PMOS stayed.
+       The sequencer restores at most 128 units net a cycle, raising the 240
+       group while it lowers the 128 group: 1.104 V at ff_hot in a block run
+       of the restore (the cdac_settle bench's blocks with the restore steps,
+       extracted CDAC; that deck was not kept).
    * - M1.b, M2.b and V1.b on 0.3 um fingers.
      - The generator puts the gate contact close to the source and drain
        contacts of narrow fingers.
@@ -155,6 +166,17 @@ CDAC side (Magic, the kit's KLayout deck and the sign-off's LVS).
      - A gate link between the two gate bars left notches beside the
        generator's Via1 pads.
      - Both bars run on to a link beside the devices.
+   * - Drivers of 2.8 um (two fingers) and 1.8 um (one finger) PMOS were
+       drawn shorted to VREFR (LVS: 9 against 11 capacitor groups).
+     - Magic's generator names each device cell from a 30-bit hash of its
+       parameters, and these two sizes share a name, so the second was drawn
+       over the first in one cell that both drivers used.
+     - Each device cell is renamed after its size when it is made, and a size
+       already made is reused.
+   * - A table width written without a decimal point (7) was drawn as four
+       1 um fingers.
+     - Tcl divided it as a whole number.
+     - The width is converted to a decimal first.
    * - The kit's TopVia1 procedure refused the via boxes.
      - It expects internal units.
      - The script paints the kit's via types directly.

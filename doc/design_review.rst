@@ -115,8 +115,9 @@ built yet; each such part is listed in the sign-off pending list.
      - major
      - The sequencer parks with SAMPLE high: one cycle of tracking, then the
        groups step down (240, 128, 64 with 40, the rest), then SAMPLE falls.
-       Wake-up restores the plates in reverse with SAMPLE high. CLK must run
-       for 8 cycles after PD rises.
+       Wake-up restores the plates with SAMPLE high, at most 128 units net a
+       cycle (128; 64 with 40; the rest; 240 up with 128 down; 128). CLK
+       must run for 8 cycles after PD rises.
      - own rows top_plate_low and top_plate_high on the wakeup bench, at every
        corner and 95 C
    * - S2

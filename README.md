@@ -71,7 +71,7 @@ The macro requires the following of the system around it.
 | VREF within 1 mV of 0.9 V after PD falls | at most 20 ns |
 | CLK running after PD rises | at least 8 cycles (53 ns), for the park sequence |
 | RST_N asserted | only at power-up or with PD high, since reset parks the bottom plates at once |
-| First DONE after PD falls | about 58 cycles (390 ns), from an RTL simulation of the sequencer |
+| First DONE after PD falls | about 59.5 cycles (397 ns), from an Icarus simulation of the sequencer RTL |
 
 ## 3 Tools
 
