@@ -27,22 +27,24 @@ The following sketch shows the signal path.
  CLK, RST_N, PD -------------------------------------> [sar_sequencer]
 ```
 
-The table below gives the first measured figures. Each comes from the
-transistor schematic of every analog block, with the sequencer's RTL in
-d_cosim for the whole-circuit rows, from one whole `signoff run` of .ci/run on
-a clean clone. The comparator figure at ss_cold is from a `signoff sim` run.
+The table below gives the measured figures. The CDAC side is the extracted
+layout and every other analog block is its transistor schematic, with the
+sequencer's RTL in d_cosim for the whole-circuit rows. Each figure comes from
+one whole run of .ci/run on a clean clone; the comparator figure at ss_cold is
+from an earlier `signoff sim` run on the same comparator.
 
 | Row | Limit | Value | Corner | From |
 |---|---|---|---|---|
-| conversion_typ, code error | at most 1.5 LSB | 0.375 LSB | tt | schematic |
-| conversion_corners, code error | at most 3 LSB | 0.375, 0.375, 0.367 LSB | tt, ss_cold, ff_hot | schematic |
+| conversion_typ, code error | at most 1.5 LSB | 0.37 LSB | tt | extracted CDAC, schematic blocks |
+| conversion_corners, code error | at most 3 LSB | 0.37, 0.49, 0.604 LSB | tt, ss_cold, ff_hot | extracted CDAC, schematic blocks |
 | comparator_offset, mean and 3 sigma of 30 samples | within 15 mV | 10.09 mV (tt), 8.97 mV (ss_cold) | tt, ss_cold | schematic |
-| wakeup, first-code error | at most 3 LSB | 0, 0, 1 LSB | tt, ss_cold, ff_hot at 95 C | schematic |
-| top_plate_low (own row) | at least -0.25 V | -0.115, -0.131, -0.091 V | tt, ss_cold, ff_hot at 95 C | schematic |
-| top_plate_high (own row) | at most 1.14 V | 1.075, 1.070, 1.085 V | tt, ss_cold, ff_hot at 95 C | schematic |
-| droop over 50 us | at most 0.9 mV | -0.033 mV (1.14 V), -0.173 mV (1.26 V), a rise | ff_hot | schematic |
-| pd_current (stretch) | at most 2 uA | 0.100, 0.016, 0.526 uA | tt, ss_cold, ff_hot at 95 C | schematic |
-| analog_power (stretch) | at most 0.7 mW | 0.0456 mW (VDD 30.2 uA, VREF 10.4 uA) | tt | schematic |
+| wakeup, first-code error | at most 3 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks |
+| top_plate_low (own row) | at least -0.25 V | 0.082, 0.103, 0.065 V | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks |
+| top_plate_high (own row) | at most 1.14 V | 1.088, 1.077, 1.101 V | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks |
+| cdac_settle (own row of the CDAC) | at most 0.25 LSB | 0.032, 0.166, 0.029 LSB | tt, ss_cold, ff_hot | extracted CDAC, schematic blocks |
+| droop over 50 us | at most 0.9 mV | 0.032 mV (1.14 V), -0.182 mV (1.26 V), a rise | ff_hot | extracted CDAC, schematic blocks |
+| pd_current (stretch) | at most 2 uA | 0.106, 0.018, 0.549 uA | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks |
+| analog_power (stretch) | at most 0.7 mW | 0.0593 mW (VDD 31.1 uA, VREF 24.4 uA) | tt | extracted CDAC, schematic blocks |
 | SNDR, model match, logic and flow rows | see signoff/pending | not built yet | | |
 
 The design has no feedback amplifier and no self-biased block, so it has no
@@ -99,13 +101,13 @@ lists them with the ngspice analysis time of the clean-clone sign-off run, on
 
 | Bench | Content | Analysis time (s) |
 |---|---|---|
-| conversion | whole circuit, 16 conversions: a settling one, then -0.85 V, 0 V and +0.85 V as groups of four at 1/8 and 3/8 LSB either side, and -0.5, +0.07 and +0.6 V | 559, 690, 601 (tt, ss_cold, ff_hot) |
-| comparator | comparator with 2.1 pF source capacitance and its logic load; offset from slow ramps at 0.2 V common mode, decision times at 0.2 and 0.6 V common mode | 7.6 a sample on average, whole run (tt, 30 samples) |
-| wakeup | whole circuit, three power-downs of 50 us with CLK stopped, each followed by at least eight conversions of -0.72, +0.72 and +0.85 V | 1566, 1533, 1581 (tt, ss_cold, ff_hot at 95 C) |
-| droop | reference hold and both CDAC sides in power-down for 50 us, VREF pin at 0 V; droop from 200 ns after PD rises, after the switch-off step (printed apart as entry_mv, about +1.8 mV); prints each device's current on VREFH | 6.0 and 5.7 (ff_hot at 1.14 and 1.26 V) |
-| pd_current | whole circuit, supply and VREF current in the last microsecond of five after PD rises | 199, 206, 234 (tt, ss_cold, ff_hot at 95 C) |
-| power | whole circuit, VDD and VREF power over the last ten of twelve conversions at 10 MS/s | 510 (tt) |
-| cdac_settle | both CDAC sides with the reference hold, the sampling switches and the comparator in reset as their load; three conversions (+0.85, -0.85 and +0.07 V) with the sequencer's timing; bottom-plate settling error at the start of each evaluation, VREFR at each decision | ANALYSIS_SETTLE |
+| conversion | whole circuit, 16 conversions: a settling one, then -0.85 V, 0 V and +0.85 V as groups of four at 1/8 and 3/8 LSB either side, and -0.5, +0.07 and +0.6 V | 390, 431, 380 (tt, ss_cold, ff_hot) |
+| comparator | comparator with 2.1 pF source capacitance and its logic load; offset from slow ramps at 0.2 V common mode, decision times at 0.2 and 0.6 V common mode | 1.2 a sample (tt, 30 samples) |
+| wakeup | whole circuit, three power-downs of 50 us with CLK stopped, each followed by at least eight conversions of -0.72, +0.72 and +0.85 V | 1097, 1097, 1098 (tt, ss_cold, ff_hot at 95 C) |
+| droop | reference hold and both CDAC sides in power-down for 50 us, VREF pin at 0 V; droop from 200 ns after PD rises, after the switch-off step (printed apart as entry_mv, about +1.8 mV); prints each device's current on VREFH | 4.0 and 4.1 (ff_hot at 1.14 and 1.26 V) |
+| pd_current | whole circuit, supply and VREF current in the last microsecond of five after PD rises | 116, 131, 116 (tt, ss_cold, ff_hot at 95 C) |
+| power | whole circuit, VDD and VREF power over the last ten of twelve conversions at 10 MS/s | 339 (tt) |
+| cdac_settle | both CDAC sides with the reference hold, the sampling switches and the comparator in reset as their load; three conversions (+0.85, -0.85 and +0.07 V) with the sequencer's timing; bottom-plate settling error at the start of each evaluation, VREFR at each decision | 52, 56, 50 (tt, ss_cold, ff_hot; run by signoff/cdac.toml) |
 | sampling_switch | both sampling switches onto 2.1 pF loads; on-resistance, track error, largest device voltage | 7 to 12 (tt, ss_cold, ff_hot, from `signoff sim` runs); the sign-off skips it, since no row uses it |
 
 The whole-circuit benches run at reltol 1e-3 and set their maximum time step,
