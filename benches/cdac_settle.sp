@@ -213,7 +213,8 @@ XBQB   qb_buffer  qb  vdd vss sg13g2_buf_1
 XREF   vref_pin vrefh vrefr hold_en rail_en pd vdd vss reference_hold
 
 .control
-* Maximum steps of 20, 50 and 100 ps gave the same figures at ff_hot.
+* Maximum steps of 20, 50 and 100 ps gave the same top-plate movement at
+* ff_hot (schematic CDAC).
 save v(topp) v(topn) v(vrefr) v(vrefh) v(vdd)
 save v(dp0) v(dp1) v(dp2) v(dp3) v(dp4) v(dp5) v(dp6) v(dp7) v(dp8) v(dp9)
 save v(dn0) v(dn1) v(dn2) v(dn3) v(dn4) v(dn5) v(dn6) v(dn7) v(dn8) v(dn9)

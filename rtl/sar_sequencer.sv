@@ -218,7 +218,8 @@ module sar_sequencer #(
     // Restoring raises at most 128 units net a cycle: the 240 group rises in
     // the cycle that lowers the 128 group again. The sampling switches hold the
     // top plates at the input meanwhile, and the 240 group alone kicked them
-    // 0.14 V above it at ff_hot with the driver PMOS as now sized.
+    // 0.14 V above it at ff_hot with the driver PMOS as now sized (wakeup
+    // bench, extracted CDAC).
     //   128 | 64, 40 | small groups | 240 up, 128 down | 128
     function automatic logic [9:0] unrestored_groups(input logic [2:0] steps_left);
         case (steps_left)
