@@ -9,7 +9,7 @@ BENCH   ?= conversion
 CORNER  ?= tt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup rtl layout plots rules test signoff sim clean
+.PHONY: setup rtl layout plots rules test signoff sim mismatch crossings clean
 
 # -----------------------------------------------------------------------------
 # Tools
@@ -67,6 +67,21 @@ signoff: setup rtl layout
 
 sim: setup rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# -----------------------------------------------------------------------------
+# Longer runs outside CI, recorded in the README
+# -----------------------------------------------------------------------------
+# Fixed-seed mismatch: the whole circuit at tt, the comparator at both extremes.
+mismatch: setup rtl layout
+	signoff sim $(CONFIG) conversion --corner tt --samples 8 --out build/mismatch/conversion
+	signoff sim $(CONFIG) comparator --corner ss_cold,ff_hot --samples 30 --out build/mismatch/comparator
+
+# Each block's shortest bench at the crossings of the specification's ranges.
+CROSSINGS := ss_cold_hv,ff_hot_lv,ss_pass_bcs,ff_pass_wcs
+
+crossings: setup rtl layout
+	signoff sim corners/crossings.toml sampling_switch comparator droop --corner $(CROSSINGS) --out build/crossings/blocks
+	signoff sim corners/cdac_crossings.toml cdac_settle --corner $(CROSSINGS) --out build/crossings/cdac
 
 clean:
 	rm -rf build

@@ -17,19 +17,22 @@ CREF  vref 0 2p
 * -----------------------------------------------------------------------------
 * Clock, reset and power-down through kit buffers
 * -----------------------------------------------------------------------------
-* PD rises in the fourth conversion; the clock stops 100 ns later.
+* PD rises while the fourth conversion tracks, and RST_N falls nine cycles
+* later, the earliest that the macro's reset requirement allows; it stays low
+* to the end. The clock stops 19 cycles after PD.
 VCLK  clk_src 0 pulse(0 {vdd} 0 100p 100p 3.2333n 6.6667n 113)
 XBCLK clk clk_src vdd_tb 0 sg13g2_buf_4
-VRST  rst_src 0 pwl(0 0 20n 0 20.2n {vdd})
+VRST  rst_src 0 pwl(0 0 20n 0 20.2n {vdd} 685n {vdd} 685.2n 0)
 XBRST rst_n rst_src vdd_tb 0 sg13g2_buf_1
-VPD   pd_src 0 pwl(0 0 650n 0 650.2n {vdd})
+VPD   pd_src 0 pwl(0 0 625n 0 625.2n {vdd})
 XBPD  pd pd_src vdd_tb 0 sg13g2_buf_1
 
 * -----------------------------------------------------------------------------
 * Differential input
 * -----------------------------------------------------------------------------
-VSRCP srcp 0 0.9
-VSRCN srcn 0 0.3
+* -0.85 V: the park steps pull TOPP, which sits lowest, toward ground.
+VSRCP srcp 0 0.175
+VSRCN srcn 0 1.025
 RINP  srcp vinp 100
 CINP  vinp 0 0.5p
 RINN  srcn vinn 100
@@ -65,9 +68,24 @@ CLD   done   0 3f
 * The current is averaged over the last microsecond of five, once every
 * node has settled; a failed operating point would leave latches undecided.
 .control
-save i(vdda) i(vrefs) i(vsrcp) i(vsrcn)
+save i(vdda) i(vrefs) i(vsrcp) i(vsrcn) v(xadc.topp) v(xadc.topn)
 tran 1n 5u 0 5n
 rusage all
+* Top plates from PD rising, through park and reset, to the end
+meas tran topp_min min v(xadc.topp) from=625n to=5u
+meas tran topn_min min v(xadc.topn) from=625n to=5u
+meas tran topp_max max v(xadc.topp) from=625n to=5u
+meas tran topn_max max v(xadc.topn) from=625n to=5u
+let top_plate_min_v = topp_min
+if (topn_min lt topp_min)
+  let top_plate_min_v = topn_min
+end
+let top_plate_max_v = topp_max
+if (topn_max gt topp_max)
+  let top_plate_max_v = topn_max
+end
+echo "top_plate_min_v = $&top_plate_min_v"
+echo "top_plate_max_v = $&top_plate_max_v"
 meas tran idd_avg   avg i(vdda)  from=4u to=5u
 meas tran iref_avg  avg i(vrefs) from=4u to=5u
 let vdd_na  = -idd_avg * 1e9

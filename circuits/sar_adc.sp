@@ -4,11 +4,14 @@
 
 * The sequencer runs in d_cosim (Icarus). Every bridge output drives a kit
 * standard cell, so no ideal source reaches an analog block. The bridge delays
-* are the logic's timing budget: 0.25 ns from a clock edge to an output at the
-* macro's cell, 0.05 ns from an input pin to its register.
+* are the logic's timing budget (design review, section 2): 0.25 ns from a
+* clock edge to an output at the macro's cell, 0.05 ns from an input pin to
+* its register, and for Q the budget's 0.35 ns plus the 0.05 ns that the CLK
+* pin's own bridge adds to the capturing register's clock.
 .model sequencer_logic d_cosim simulation="ivlng" delay=0.25n
 + sim_args=["$ROOT/build/rtl/sar_sequencer_cosim.vvp"]
 .model logic_in  adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p
+.model logic_q   adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=400p fall_delay=400p
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=30p t_fall=30p
 
 .subckt sar_adc vinp vinn vref clk rst_n pd dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 done vdd vss
@@ -35,7 +38,8 @@ XBQ   q_buf   q     vdd vss sg13g2_buf_1
 XBQB  qb_buf  qb    vdd vss sg13g2_buf_1
 
 * sequencer
-ABIN [clk_buf rst_buf pd_buf q_buf] [d_clk d_rst d_pd d_q] logic_in
+ABIN [clk_buf rst_buf pd_buf] [d_clk d_rst d_pd] logic_in
+ABQ  [q_buf] [d_q] logic_q
 ASEQ [d_clk d_rst d_pd d_q]
 + [
 +  d_sample d_cmp_clk d_hold_en d_rail_en d_dp0 d_dp1 d_dp2 d_dp3

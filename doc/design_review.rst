@@ -231,16 +231,25 @@ listed in the sign-off pending list.
      - The benches give the comparator about 0.3 ns more than its budget; no
        CLK duty cycle is required; decision times gate nothing.
      - major
-     - Bridge delays equal to the budget, a duty-cycle requirement, and
-       decide_ns and decide_cm06_ns as own rows at every corner.
-     - later: those rows; conversion at ss_cold with budgeted delays
+     - Q reaches the sequencer through a 0.40 ns bridge (the budget's
+       0.35 ns and the 0.05 ns that the CLK pin's bridge adds to the
+       capturing register's clock); the README requires CLK halves of at
+       least 3.25 ns; decide_ns and decide_cm06_ns are own rows at every
+       corner, at most 2.5 ns.
+     - own rows decide and decide_cm06; conversion rows at every corner with
+       the budgeted delays
    * - V10
      - RST_N with PD while tracking parks every bottom plate at once with
        SAMPLE low; TOPP heads for -0.7 V at -0.85 V input.
      - major
-     - A reset that cannot step the plates with the switches off, or an
-       exact interface requirement.
-     - later: whole-circuit case read by top_plate_low and top_plate_high
+     - Interface requirement: RST_N falls only at power-up, or when PD has
+       been high for at least 8 CLK cycles with CLK running; park has then
+       put every plate on VSS, the reset value, so reset steps nothing. An
+       asynchronous reset must give known outputs with CLK stopped, so it
+       cannot follow the park sequence itself.
+     - pd_current bench: PD rises while tracking -0.85 V and RST_N falls nine
+       cycles later; own rows reset_plate_low and reset_plate_high at every
+       corner at 95 C
    * - V11
      - A PD pulse shorter than a cycle lets HOLD_EN rise for one cycle while
        the VREF pin may be off.

@@ -42,6 +42,8 @@ from an earlier `signoff sim` run on the same comparator.
 | top_plate_low (own row) | at least -0.25 V | 0.082, 0.103, 0.065 V | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks |
 | top_plate_high (own row) | at most 1.14 V | 1.088, 1.077, 1.101 V | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks |
 | cdac_settle (own row of the CDAC) | at most 0.25 LSB | 0.032, 0.166, 0.029 LSB | tt, ss_cold, ff_hot | extracted CDAC, schematic blocks |
+| reset_plate_low (own row) | at least -0.25 V | -0.002, 0.022, -0.021 V | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks (`signoff sim` run) |
+| reset_plate_high (own row) | at most 1.14 V | 1.035, 1.035, 1.036 V | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks (`signoff sim` run) |
 | droop over 50 us | at most 0.9 mV | 0.032 mV (1.14 V), -0.182 mV (1.26 V), a rise | ff_hot | extracted CDAC, schematic blocks |
 | pd_current (stretch) | at most 2 uA | 0.106, 0.018, 0.549 uA | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks |
 | analog_power (stretch) | at most 0.7 mW | 0.0593 mW (VDD 31.1 uA, VREF 24.4 uA) | tt | extracted CDAC, schematic blocks |
@@ -71,8 +73,10 @@ The macro requires the following of the system around it.
 |---|---|
 | VREF valid after PD rises | at least 10 ns |
 | VREF within 1 mV of 0.9 V after PD falls | at most 20 ns |
+| CLK high and low halves | each at least 3.25 ns (duty cycle 49 to 51 % at 150 MHz); the high half holds the comparator's 2.5 ns and the logic's 0.75 ns of the timing budget, which leaves 0.08 ns of margin at 3.33 ns |
 | CLK running after PD rises | at least 8 cycles (53 ns), for the park sequence |
-| RST_N asserted | only at power-up or with PD high, since reset parks the bottom plates at once |
+| RST_N falling | only at power-up, before VREF and the inputs are applied, or when PD has been high for at least 8 CLK cycles with CLK running; reset puts every bottom plate on VSS at once, which the park sequence has then done already |
+| RST_N rising | at any time while PD is high; with PD low it starts a wake-up, like PD falling |
 | First DONE after PD falls | about 59.5 cycles (397 ns), from an Icarus simulation of the sequencer RTL |
 
 ## 3 Tools
@@ -105,7 +109,7 @@ lists them with the ngspice analysis time of the clean-clone sign-off run, on
 | comparator | comparator with 2.1 pF source capacitance and its logic load; offset from slow ramps at 0.2 V common mode, decision times at 0.2 and 0.6 V common mode | 1.2 a sample (tt, 30 samples) |
 | wakeup | whole circuit, three power-downs of 50 us with CLK stopped, each followed by at least eight conversions of -0.72, +0.72 and +0.85 V | 1097, 1097, 1098 (tt, ss_cold, ff_hot at 95 C) |
 | droop | reference hold and both CDAC sides in power-down for 50 us, VREF pin at 0 V; droop from 200 ns after PD rises, after the switch-off step (printed apart as entry_mv, about +1.8 mV); prints each device's current on VREFH | 4.0 and 4.1 (ff_hot at 1.14 and 1.26 V) |
-| pd_current | whole circuit, supply and VREF current in the last microsecond of five after PD rises | 116, 131, 116 (tt, ss_cold, ff_hot at 95 C) |
+| pd_current | whole circuit at -0.85 V: PD rises while the fourth conversion tracks and RST_N falls nine cycles later; supply and VREF current in the last microsecond of five, and the top plates from PD rising to the end | 116, 131, 116 (tt, ss_cold, ff_hot at 95 C) |
 | power | whole circuit, VDD and VREF power over the last ten of twelve conversions at 10 MS/s | 339 (tt) |
 | cdac_settle | both CDAC sides with the reference hold, the sampling switches and the comparator in reset as their load; three conversions (+0.85, -0.85 and +0.07 V) with the sequencer's timing; bottom-plate settling error at the start of each evaluation, VREFR at each decision | 52, 56, 50 (tt, ss_cold, ff_hot; run by signoff/cdac.toml) |
 | sampling_switch | both sampling switches onto 2.1 pF loads; on-resistance, track error, largest device voltage | 7 to 12 (tt, ss_cold, ff_hot, from `signoff sim` runs); the sign-off skips it, since no row uses it |
