@@ -1,6 +1,6 @@
-comparator offset and decision time
+comparator offset, decision time, input capacitance and kickback
 * =============================================================================
-* comparator.sp  Comparator offset ramp and decision times
+* comparator.sp  Comparator offset, decision times, input load, kickback
 * =============================================================================
 
 * -----------------------------------------------------------------------------
@@ -11,17 +11,21 @@ comparator offset and decision time
 .param cmhigh = 0.6      $ decision 0
 .param rsrc   = 4k       $ CDAC-side source
 .param cdac   = 2.1p     $ one CDAC side
-* Stage 1 runs the offset ramps, stage 2 the decision edges.
+* Stage 1 runs the offset ramps, stage 2 the decision edges, stage 3 the
+* input step and kickback.
 .param stage  = 1
 .param ramp   = {stage == 1 ? 1 : 0}
 .param edges  = {stage == 2 ? 1 : 0}
+.param still  = {stage == 3 ? 1 : 0}
 * The clock period stretches in stage 2, so each edge stands alone.
 .param period = {stage == 2 ? 31*tper : tper}
 * Ramp at the source: start, step per cycle, cycles
 .param rstart = -16m
 .param rstep  = 4m
 .param rcount = 11
-.param tramp0 = {1.25*tper}
+* The start level holds through two evaluations, because the first one after
+* the operating point begins with the common source at its leakage level.
+.param tramp0 = {2.25*tper}
 .param tramp1 = {tramp0 + rcount*tper}
 .param rend   = {rstart + rcount*rstep}
 * Threshold bounds from the last ramp (flip edge and the edge before)
@@ -40,6 +44,13 @@ comparator offset and decision time
 .param ts3    = {63.25*tper}
 .param ts4    = {94.25*tper}
 .param tedge  = 0.1n
+* Stage 3 holds zero input at the common mode cmstill for the kickback, then
+* steps the P side to vbias and on by vstep for the loaded input.
+.param cmstill = 0.2
+.param vbias   = 20m
+.param vstep   = 10m
+.param tbias   = {2.45*tper}
+.param tstep   = {5.2*tper}
 
 * -----------------------------------------------------------------------------
 * Supplies
@@ -58,7 +69,7 @@ CWCLK  cmp_clk vss     2f    $ wire estimate
 * -----------------------------------------------------------------------------
 * Inputs
 * -----------------------------------------------------------------------------
-* Ramp and step sources in series; the one not selected sits at zero.
+* Ramp, edge and still sources in series; those not selected sit at zero.
 VRP    srp     vss     PWL(0 {ramp*(cmlow+rstart/2)} {tramp0} {ramp*(cmlow+rstart/2)} {tramp1} {ramp*(cmlow+rend/2)})
 VRN    srn     vss     PWL(0 {ramp*(cmlow-rstart/2)} {tramp0} {ramp*(cmlow-rstart/2)} {tramp1} {ramp*(cmlow-rend/2)})
 VSP    ssp     srp     PWL(0 {edges*(cmlow+d0/2)}  {ts1} {edges*(cmlow+d0/2)}  {ts1+tedge} {edges*(cmlow+d1/2)}
@@ -69,22 +80,28 @@ VSN    ssn     srn     PWL(0 {edges*(cmlow-d0/2)}  {ts1} {edges*(cmlow-d0/2)}  {
 +                          {ts2} {edges*(cmlow-d1/2)}  {ts2+tedge} {edges*(cmlow-d2/2)}
 +                          {ts3} {edges*(cmlow-d2/2)}  {ts3+tedge} {edges*(cmhigh-d3/2)}
 +                          {ts4} {edges*(cmhigh-d3/2)} {ts4+tedge} {edges*(cmhigh-d4/2)})
-RSP    ssp     inp     {rsrc}
-RSN    ssn     inn     {rsrc}
+VZP    szp     ssp     PWL(0 {still*cmstill} {tbias} {still*cmstill} {tbias+tedge} {still*(cmstill+vbias)}
++                          {tstep} {still*(cmstill+vbias)} {tstep+tedge} {still*(cmstill+vbias+vstep)}) AC 1
+VZN    szn     ssn     {still*cmstill}
+RSP    szp     inp     {rsrc}
+RSN    szn     inn     {rsrc}
 CDP    inp     vss     {cdac}
 CDN    inn     vss     {cdac}
 
 * -----------------------------------------------------------------------------
 * Comparator and logic load
 * -----------------------------------------------------------------------------
-XCMP   inp inn cmp_clk q qb vdda vss comparator
+* Zero-volt sources read the current into each comparator input.
+VIP    inp     inpc    0
+VIN    inn     innc    0
+XCMP   inpc innc cmp_clk q qb vdda vss comparator
 XLQ    qload   q       vddl vss sg13g2_buf_1
 XLQB   qbload  qb      vddl vss sg13g2_buf_1
 
 .control
-save v(cmp_clk) v(q) v(inp) v(inn) v(vdda) i(VDDA)
+save v(cmp_clk) v(q) v(qb) v(inp) v(inn) v(vdda) i(VDDA) i(VIP)
 let tper   = 6.6667e-9
-let tramp0 = 1.25*tper
+let tramp0 = 2.25*tper
 * Source-to-pin lag in cycles (rsrc times cdac), and bracket margin
 let lag    = 1.3
 let margin = 0.3e-3
@@ -102,7 +119,7 @@ foreach pass 1 2 3
   alterparam rstep  = $&rstep
   alterparam rcount = $&rcount
   reset
-  let tstop = (rcount + 1.05)*tper
+  let tstop = (rcount + 2.05)*tper
   tran 1n $&tstop
   let vhalf = -1
   meas tran vsupply find v(vdda) at=1n
@@ -219,6 +236,78 @@ if found
     echo "note: a decision edge failed"
   end
 end
+
+* -----------------------------------------------------------------------------
+* Input capacitance and kickback, 0.2 and 0.6 V common mode
+* -----------------------------------------------------------------------------
+* The input capacitance is read from a 1 MHz small-signal analysis about the
+* operating point, where the clock is low and the comparator in reset: the
+* load that the CDAC settles against. In evaluation the input pair is on and
+* the gate draws more. That is estimated from the charge into the P input
+* between the ends of two evaluations two cycles apart, around a 10 mV step,
+* over the pin's change between them, with the P side biased by 20 mV so that
+* every decision goes one way. The kickback moves about 20 fC a cycle through
+* the input against under 1 fC for the step, so the run is repeated without
+* the step and the difference taken; the estimate is good to about 10 % and
+* is printed as a note. The kickback is the largest differential pin voltage
+* at zero input over the cycle after the first evaluation. At exactly zero
+* input the nominal decision rests on rounding, so the mismatch samples give
+* the better spread of this figure.
+set kickback = 0
+foreach cm 0.2 0.6
+  alterparam stage   = 3
+  alterparam cmstill = $cm
+  alterparam vstep   = 0
+  reset
+  op
+  ac lin 1 1meg 1meg
+  let cin = imag(i(VIP)/v(inp))/(2*pi*1e6)*1e15
+  set cinreset = $&cin
+  if ($cm eq 0.2)
+    set cin02 = $&cin
+  else
+    set cin06 = $&cin
+  end
+  foreach step 0 10m
+    alterparam stage   = 3
+    alterparam cmstill = $cm
+    alterparam vstep   = $step
+    reset
+    let tper  = 6.6667e-9
+    let tstop = 7.05*tper
+    tran 1n $&tstop
+    if ($step eq 0)
+      let vdiff = v(inp) - v(inn)
+      let kfrom = 1.0*tper
+      let kto   = 2.45*tper
+      meas tran khigh max vdiff from=$&kfrom to=$&kto
+      meas tran klow  min vdiff from=$&kfrom to=$&kto
+      let kick = 1e3*abs(khigh)
+      if (abs(klow) gt abs(khigh))
+        let kick = 1e3*abs(klow)
+      end
+      echo "note: kickback at $cm V, $&kick mV"
+      if ($&kick gt $kickback)
+        set kickback = $&kick
+      end
+    end
+    let ta = 4.97*tper
+    let tb = ta + 2*tper
+    meas tran qeval integ i(VIP) from=$&ta to=$&tb
+    meas tran vpa find v(inp) at=$&ta
+    meas tran vpb find v(inp) at=$&tb
+    let meval = vpb - vpa
+    if ($step eq 0)
+      set qeval0 = $&qeval
+      set meval0 = $&meval
+    end
+  end
+  let ceval = 1e15*(qeval - $qeval0)/(meval - $meval0)
+  echo "note: input capacitance at $cm V, $cinreset fF in reset, about $&ceval fF at the end of evaluation"
+end
+echo "cin_cm02_ff = $cin02"
+echo "cin_cm06_ff = $cin06"
+echo "kickback_mv = $kickback"
 rusage all
 .endc
 

@@ -1,53 +1,91 @@
 * =============================================================================
-* comparator.sp  PMOS-input dynamic comparator with NOR SR latch
+* comparator.sp  PMOS-input StrongARM comparator with NOR SR latch
 * =============================================================================
+
+* -----------------------------------------------------------------------------
+* Input stage
+* -----------------------------------------------------------------------------
+* The weak tail limits the current at 0.2 V common mode, so the pair runs near
+* weak inversion while it integrates onto its drains. The pair's n-well is on
+* VDD: at 0.2 V its threshold rises, the drains stay in saturation about
+* 0.1 V longer and the latch offset is divided by about 2.5 instead of 1.6; at
+* 0.6 V the boosted tail holds the common source within 20 mV of VDD, so the
+* well costs nothing there.
+.subckt comparator_input cs drainp drainn inp inn clkb vdd vss
+XMTAIL      cs        clkb      vdd       vdd       sg13_lv_pmos w=1u    l=0.5u   ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u   $ current limit, about 60 uA at 0.2 V
+XMINP       drainp    inp       cs        vdd       sg13_lv_pmos w=10u   l=0.4u   ng=4 as=2.65p  ad=1.9p   ps=17.12u pd=11.52u  $ 4 um2 for offset; l 0.4 for length mismatch
+XMINN       drainn    inn       cs        vdd       sg13_lv_pmos w=10u   l=0.4u   ng=4 as=2.65p  ad=1.9p   ps=17.12u pd=11.52u  $ 4 um2 for offset; l 0.4 for length mismatch
+CWCS        cs        vss       1f     $ wire estimate
+CWDRAINP    drainp    vss       1f     $ wire estimate
+CWDRAINN    drainn    vss       1f     $ wire estimate
+.ends comparator_input
 
 .subckt comparator inp inn clk q qb vdd vss
 
 * -----------------------------------------------------------------------------
 * Clock inverter
 * -----------------------------------------------------------------------------
-* clkb low evaluates the preamp, high clears it
-XMCLKP      clkb      clk       vdd       vdd       sg13_lv_pmos w=1u    l=0.13u  ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u   $ light load
-XMCLKN      clkb      clk       vss       vss       sg13_lv_nmos w=1u    l=0.13u  ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u   $ fast tail turn-on
+XMCLKP      clkb      clk       vdd       vdd       sg13_lv_pmos w=2u    l=0.13u  ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ fast reset
+XMCLKN      clkb      clk       vss       vss       sg13_lv_nmos w=1u    l=0.13u  ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u   $ tail turn-on
 
 * -----------------------------------------------------------------------------
-* Preamp
+* Input pair and weak tail
 * -----------------------------------------------------------------------------
-* A narrow tail limits the current at 0.2 V common mode, so the pair runs at a
-* low overdrive and gains about 5 before the latch; at 0.6 V it drops little.
-XMTAIL      tail      clkb      vdd       vdd       sg13_lv_pmos w=0.4u  l=0.13u  ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u   $ current limit
-* The input n-well sits on the tail node, so the pair has no body effect.
-XMINP       prep      inp       tail      tail      sg13_lv_pmos w=5u    l=0.3u   ng=2 as=1.7p   ad=0.95p  ps=11.36u pd=5.76u   $ 1.5 um2 offset; long channel, low threshold
-XMINN       pren      inn       tail      tail      sg13_lv_pmos w=5u    l=0.3u   ng=2 as=1.7p   ad=0.95p  ps=11.36u pd=5.76u   $ 1.5 um2 offset; long channel, low threshold
-XMCLEARP    prep      clkb      vss       vss       sg13_lv_nmos w=0.5u  l=0.13u  ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u   $ clear
-XMCLEARN    pren      clkb      vss       vss       sg13_lv_nmos w=0.5u  l=0.13u  ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u   $ clear
+XINPUT      cs drainp drainn inp inn clkb vdd vss comparator_input
+
+* -----------------------------------------------------------------------------
+* Tail boost
+* -----------------------------------------------------------------------------
+* boostb is precharged in reset and pulled low in evaluation once both drains
+* are high, which ends the integration, or at once when the inputs sit near
+* 0.6 V, where the weak tail would starve the pair. Two series stacks in
+* opposite order load both drains alike.
+XMBOOST     cs        boostb    vdd       vdd       sg13_lv_pmos w=2u    l=0.13u  ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ regeneration current
+XMPRE       boostb    clk       vdd       vdd       sg13_lv_pmos w=0.5u  l=0.13u  ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u   $ precharge
+XMENDP1     boostb    drainp    endp      vss       sg13_lv_nmos w=0.3u  l=0.13u  ng=1 as=0.102p ad=0.102p ps=1.28u  pd=1.28u   $ light drain load
+XMENDP2     endp      drainn    vss       vss       sg13_lv_nmos w=0.3u  l=0.13u  ng=1 as=0.102p ad=0.102p ps=1.28u  pd=1.28u   $ light drain load
+XMENDN1     boostb    drainn    endn      vss       sg13_lv_nmos w=0.3u  l=0.13u  ng=1 as=0.102p ad=0.102p ps=1.28u  pd=1.28u   $ light drain load
+XMENDN2     endn      drainp    vss       vss       sg13_lv_nmos w=0.3u  l=0.13u  ng=1 as=0.102p ad=0.102p ps=1.28u  pd=1.28u   $ light drain load
+* The common-mode sensors conduct at 0.6 V even at ss_cold and stay off at
+* 0.2 V even at ff_hot.
+XMHIGHP     boostb    inp       highfoot  vss       sg13_lv_nmos w=2u    l=0.13u  ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ boost within 0.3 ns at ss_cold
+XMHIGHN     boostb    inn       highfoot  vss       sg13_lv_nmos w=2u    l=0.13u  ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ boost within 0.3 ns at ss_cold
+XMHIGHF     highfoot  clk       vss       vss       sg13_lv_nmos w=2u    l=0.13u  ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ no current in reset
 
 * -----------------------------------------------------------------------------
 * Latch
 * -----------------------------------------------------------------------------
-* The preamp outputs start at ground, so the latch needs no clocked foot.
-XMLATCHS    setfoot   pren      vss       vss       sg13_lv_nmos w=3u    l=0.5u   ng=2 as=1.02p  ad=0.57p  ps=7.36u  pd=3.76u   $ 1.5 um2, offset over preamp gain
-XMLATCHR    resetfoot prep      vss       vss       sg13_lv_nmos w=3u    l=0.5u   ng=2 as=1.02p  ad=0.57p  ps=7.36u  pd=3.76u   $ 1.5 um2, offset over preamp gain
-XMCROSSNS   setb      resetb    setfoot   vss       sg13_lv_nmos w=2u    l=0.3u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ 0.6 um2, offset
-XMCROSSNR   resetb    setb      resetfoot vss       sg13_lv_nmos w=2u    l=0.3u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ 0.6 um2, offset
-XMCROSSPS   setb      resetb    vdd       vdd       sg13_lv_pmos w=1u    l=0.13u  ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u   $ regeneration
-XMCROSSPR   resetb    setb      vdd       vdd       sg13_lv_pmos w=1u    l=0.13u  ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u   $ regeneration
-XMCHARGES   setb      clk       vdd       vdd       sg13_lv_pmos w=0.5u  l=0.13u  ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u   $ precharge
-XMCHARGER   resetb    clk       vdd       vdd       sg13_lv_pmos w=0.5u  l=0.13u  ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u   $ precharge
-XMCHARGEFS  setfoot   clk       vdd       vdd       sg13_lv_pmos w=0.5u  l=0.13u  ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u   $ precharge, no memory
-XMCHARGEFR  resetfoot clk       vdd       vdd       sg13_lv_pmos w=0.5u  l=0.13u  ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u   $ precharge, no memory
+* latchn rises when inp is above inn. The PMOS well is on the common source.
+XMCROSSPP   latchp    latchn    drainp    cs        sg13_lv_pmos w=4u    l=0.3u   ng=2 as=1.36p  ad=0.76p  ps=9.36u  pd=4.76u   $ 1.2 um2, offset over integration gain
+XMCROSSPN   latchn    latchp    drainn    cs        sg13_lv_pmos w=4u    l=0.3u   ng=2 as=1.36p  ad=0.76p  ps=9.36u  pd=4.76u   $ 1.2 um2, offset over integration gain
+XMCROSSNP   latchp    latchn    vss       vss       sg13_lv_nmos w=4u    l=0.5u   ng=2 as=1.36p  ad=0.76p  ps=9.36u  pd=4.76u   $ 2 um2, offset over integration gain
+XMCROSSNN   latchn    latchp    vss       vss       sg13_lv_nmos w=4u    l=0.5u   ng=2 as=1.36p  ad=0.76p  ps=9.36u  pd=4.76u   $ 2 um2, offset over integration gain
 
 * -----------------------------------------------------------------------------
-* Inverters
+* Reset
 * -----------------------------------------------------------------------------
-* Both latch nodes dip to about 0.5 V together before they split; a low
-* threshold keeps set and reset from rising together. The inverters also
-* hide the state of the NOR latch, whose load gave 3 mV of memory.
-XMSETP      set       setb      vdd       vdd       sg13_lv_pmos w=0.5u  l=0.13u  ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u   $ low threshold
-XMSETN      set       setb      vss       vss       sg13_lv_nmos w=1u    l=0.13u  ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u   $ low threshold
-XMRESETP    reset     resetb    vdd       vdd       sg13_lv_pmos w=0.5u  l=0.13u  ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u   $ low threshold
-XMRESETN    reset     resetb    vss       vss       sg13_lv_nmos w=1u    l=0.13u  ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u   $ low threshold
+XMRESETDP   drainp    clkb      vss       vss       sg13_lv_nmos w=0.5u  l=0.13u  ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u   $ clear
+XMRESETDN   drainn    clkb      vss       vss       sg13_lv_nmos w=0.5u  l=0.13u  ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u   $ clear
+XMRESETLP   latchp    clkb      vss       vss       sg13_lv_nmos w=0.5u  l=0.13u  ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u   $ clear
+XMRESETLN   latchn    clkb      vss       vss       sg13_lv_nmos w=0.5u  l=0.13u  ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u   $ clear
+
+* -----------------------------------------------------------------------------
+* Buffers
+* -----------------------------------------------------------------------------
+* Both latch nodes rise together to about 0.45 V before they split. The first
+* inverters switch near 0.55 V, their NMOS as long as the latch NMOS so that
+* the margin tracks, and a weak pull-up then finishes the winning side, whose
+* drain is fed only through a weak input device at 0.6 V common mode.
+XMBUFP1P    latchpb   latchp    vdd       vdd       sg13_lv_pmos w=1u    l=0.13u  ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u   $ threshold above common rise
+XMBUFP1N    latchpb   latchp    vss       vss       sg13_lv_nmos w=1.2u  l=0.5u   ng=1 as=0.408p ad=0.408p ps=3.08u  pd=3.08u   $ tracks latch NMOS
+XMBUFN1P    latchnb   latchn    vdd       vdd       sg13_lv_pmos w=1u    l=0.13u  ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u   $ threshold above common rise
+XMBUFN1N    latchnb   latchn    vss       vss       sg13_lv_nmos w=1.2u  l=0.5u   ng=1 as=0.408p ad=0.408p ps=3.08u  pd=3.08u   $ tracks latch NMOS
+XMPULLP     latchp    latchpb   vdd       vdd       sg13_lv_pmos w=0.5u  l=0.13u  ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u   $ weaker than latch NMOS
+XMPULLN     latchn    latchnb   vdd       vdd       sg13_lv_pmos w=0.5u  l=0.13u  ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u   $ weaker than latch NMOS
+XMBUFP2P    reset     latchpb   vdd       vdd       sg13_lv_pmos w=1u    l=0.13u  ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u   $ drives NOR
+XMBUFP2N    reset     latchpb   vss       vss       sg13_lv_nmos w=0.5u  l=0.13u  ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u   $ drives NOR
+XMBUFN2P    set       latchnb   vdd       vdd       sg13_lv_pmos w=1u    l=0.13u  ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u   $ drives NOR
+XMBUFN2N    set       latchnb   vss       vss       sg13_lv_nmos w=0.5u  l=0.13u  ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u   $ drives NOR
 
 * -----------------------------------------------------------------------------
 * NOR SR latch
@@ -67,13 +105,14 @@ XMQBN2      qb        q         vss       vss       sg13_lv_nmos w=0.5u  l=0.13u
 * -----------------------------------------------------------------------------
 CWINP       inp       vss       1f     $ wire estimate
 CWINN       inn       vss       1f     $ wire estimate
-CWPREP      prep      vss       0.5f   $ wire estimate
-CWPREN      pren      vss       0.5f   $ wire estimate
-CWSETB      setb      vss       1f     $ wire estimate
-CWRESETB    resetb    vss       1f     $ wire estimate
+CWLATCHP    latchp    vss       1f     $ wire estimate
+CWLATCHN    latchn    vss       1f     $ wire estimate
+CWLATCHPB   latchpb   vss       0.5f   $ wire estimate
+CWLATCHNB   latchnb   vss       0.5f   $ wire estimate
 CWSET       set       vss       1f     $ wire estimate
 CWRESET     reset     vss       1f     $ wire estimate
 CWCLKB      clkb      vss       1f     $ wire estimate
+CWBOOSTB    boostb    vss       1f     $ wire estimate
 CWQ         q         vss       2f     $ wire estimate
 CWQB        qb        vss       2f     $ wire estimate
 

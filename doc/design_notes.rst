@@ -47,7 +47,153 @@ The following failures were met on the sampling-switch bench (schematic).
 2 Comparator
 ============
 
-The following failures were met on the comparator bench (schematic).
+2.1 Design
+----------
+
+The comparator (circuits/comparator.sp) is a PMOS-input StrongARM with a NOR
+SR latch. In reset (CMP_CLK low) the pair's drains and both latch nodes are
+held at ground and the boost gate is precharged. In evaluation a weak tail
+(1/0.5 um) feeds the input pair (10/0.4 um, four fingers) while the pair
+integrates onto its drains. The latch PMOS (4/0.3 um) sit on the drains and
+carry the pair's current to the latch nodes, which the latch NMOS
+(4/0.5 um) then regenerate. When both drains are high, two series NMOS
+stacks pull the boost gate low and a 2/0.13 um tail device feeds the
+regeneration. Two NMOS with their gates on the inputs pull the same gate low
+at once when the inputs sit near 0.6 V, because there the weak tail would
+leave the pair too little source-gate voltage at ss_cold. Two inverters on
+each latch node isolate the NOR latch. Both latch nodes rise together to
+about 0.45 V before they split. The first inverter switches just above that,
+with its NMOS as long as the latch NMOS so that the margin tracks, and a weak
+pull-up then finishes the winning node.
+
+At 0.2 V common mode the pair stays in saturation only while its drains are
+below about the common mode plus its threshold, so the latch nodes rise only
+about 0.2 V before the pair leaves saturation. The latch's mismatch therefore
+reaches the input divided by a small gain. The table below gives that gain,
+found on the schematic by a 10 mV source in series with one gate of each pair
+(comparator bench, nominal, shift of the printed offset).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device pair
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Input pair
+     - 1.0
+     - 1.0
+     - 1.0
+   * - Latch PMOS
+     - 2.6
+     - 2.8
+     - 2.4
+   * - Latch NMOS
+     - 4.7
+     - 10.5
+     - 2.6
+
+The input pair's n-well is on VDD, not on its common source as the
+architecture plan has it. At 0.2 V the common source sits 0.35 to 0.5 V
+below VDD, so the pair's threshold rises, its drains stay in saturation longer and
+the latch PMOS gain rises from 1.6 to 2.6 (tt). At 0.6 V the boost holds the
+common source within 20 mV of VDD at ss_cold, so the well costs nothing where
+the plan needed it. The latch PMOS have their own n-well on the common
+source.
+
+The figures below come from `signoff sim signoff/sar_adc.toml comparator
+--corner C --samples 0` (decision times, input capacitance, kickback,
+energy) and `--samples 30 -j 4` (offset), on the schematic, and from
+`signoff sim signoff/sar_adc.toml comparator_noise --corner C --samples 0`.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Budget
+   * - Offset mean, 30 samples (mV)
+     - 0.26
+     - 0.22
+     - 0.28
+     - at most 1
+   * - Offset sigma, 30 samples (mV)
+     - 2.36
+     - 2.09
+     - 2.93
+     - at most 3.3
+   * - Offset, mean plus 3 sigma (mV)
+     - 7.32
+     - 6.49
+     - 9.07
+     - within 15 (row)
+   * - decide_ns, 0.88 mV at 0.2 V (ns)
+     - 1.84
+     - 2.25
+     - 1.62
+     - at most 2.5
+   * - decide_cm06_ns, 55 mV at 0.6 V (ns)
+     - 1.16
+     - 2.20
+     - 0.84
+     - at most 2.5
+   * - Noise estimate, input stage (uV rms)
+     - 438
+     - 381
+     - 500
+     - at most 350
+   * - Input capacitance in reset, 0.2 and 0.6 V (fF)
+     - 16.5, 16.7
+     - 16.2, 16.4
+     - 15.8, 16.0
+     - at most 20
+   * - Input capacitance at the end of evaluation, estimate (fF)
+     - 56, 45
+     - 52, 42
+     - 58, 54
+     -
+   * - Kickback at zero input (mV)
+     - 1.48
+     - 1.09
+     - 1.77
+     -
+   * - Supply energy a decision, flipping (fJ)
+     - 318
+     - 251
+     - 420
+     - 30 uW for 11 decisions at 10 MS/s (273 fJ)
+
+The noise estimate misses its budget, and the energy at tt is about 16 %
+over. Drains loaded with 8 fF more each brought the noise to 360 uV at tt,
+but the decisions at ss_cold to 2.56 and 2.62 ns, so the capacitance was not
+added. In evaluation the input pair is on and the input draws about three
+times the reset value; the CDAC settles in reset against the lower figure.
+Decisions at 0.5 V common mode, which the bench does not print, took 2.46 ns
+for 1 mV at ss_cold (to the set node, without the NOR latch, on a
+single-decision deck that was not kept). In whole-circuit conversion runs
+(extracted CDAC) the worst code error was 0.43 LSB at tt and 1.33 LSB at
+ss_cold, against 0.37 and 0.49 LSB with the two-stage comparator; the 1.33 LSB
+is one of the four inputs near -0.85 V (code 17 where its neighbours 0.44 mV
+away give 15). The likely cause, not yet confirmed by a probe of that
+conversion: near -0.85 V the last decisions run at about 0.1 V common mode,
+where 0.88 mV takes 2.35 ns at ss_cold (`signoff sim ... comparator --corner
+ss_cold --at cmlow=0.1`), and the bench places inputs 1/8 LSB from a code
+edge, so a last residue can be a fraction of 0.88 mV and stay unresolved at
+the falling edge. The NOR latch then keeps the previous decision, an error of
+at most 1 LSB by the plan (architecture, section 4), which the conversion
+rows allow at ss_cold.
+
+2.2 Failures
+------------
+
+The following failures were met on the comparator bench (schematic). Unless
+stated, offsets are mean and sigma of 30 fixed samples at tt, and decision
+times come from the nominal run at ss_cold. Only the last StrongARM of the
+table was run in full at every corner; earlier ones were stopped at the
+figure that failed, and some were read on single-decision decks that were
+not kept.
 
 .. list-table::
    :header-rows: 1
@@ -65,9 +211,8 @@ The following failures were met on the comparator bench (schematic).
        mode.
      - The input pair enters triode before regeneration at 0.2 V, so the
        cross-coupled PMOS mismatch reaches the input at a gain of about 1.
-     - A two-stage dynamic comparator: a PMOS preamplifier whose outputs start
-       at ground, into an NMOS-input latch. This departs from the
-       specification's StrongARM and is listed as open.
+     - A two-stage dynamic comparator, replaced later by the StrongARM of
+       section 2.1.
    * - Set and reset rose together to about 1 V at 0.1 mV input.
      - Both regenerative nodes dip to about 0.5 V before splitting.
      - Low-threshold inverters; the common rise is at most 0.25 V.
@@ -78,6 +223,70 @@ The following failures were met on the comparator bench (schematic).
    * - Offset sigma 3.9 mV with 1.1 um2 input devices.
      - Channel-length mismatch of the 0.3 um input devices adds about 1.2 mV.
      - 1.5 um2 input devices and a 0.4 um tail, sigma 3.24 mV over 30 samples.
+   * - StrongARM with one weak tail (1/0.5 um), pair 10/0.3 um, latch 2/0.5 um,
+       PMOS wells on VDD: the latch nodes stalled near 0.38 V and 1 mV took
+       about 2.7 ns at tt.
+     - The tail starved the regeneration, and the latch PMOS, with their
+       wells on VDD and their sources near 0.8 V, were nearly off at the
+       balance point.
+     - Latch PMOS 4/0.3 um on the common source's well, and a strong second
+       tail once both drains are high.
+   * - With the boost gate pulled by one series stack, offset 2.0 mV mean and
+       3.2 mV sigma (19 of 30 samples gave a value); 55 mV at 0.6 V took
+       3.2 ns at ss_cold on a single-decision deck.
+     - One stack loads its upper and lower drains unequally. At 0.6 V the
+       weak tail drops 60 mV, which cuts the pair's subthreshold current
+       about three times at ss_cold.
+     - Two stacks in opposite order; common-mode sensors on the boost gate.
+   * - With a strong tail alone (2/0.13 um), offset 6.4 mV mean and 5.0 mV
+       sigma (15 of 30).
+     - At 0.2 V the pair runs at about 0.5 V overdrive and gains about 1.
+     - The weak tail stays for integration.
+   * - With the boost timed by an inverter chain (0.32 ns at tt), 10 mV on a
+       latch PMOS moved the offset by 9.1 mV.
+     - The boost came before the drains left saturation.
+     - The boost is timed by the drains themselves.
+   * - With the drains left unreset (precharged through the latch PMOS),
+       sigma 3.5 mV and a wrong decision edge in 19 of 30 samples.
+     - The offset followed the length of the reset through the drains'
+       precharge level, and the decision edges follow 200 ns of reset.
+     - Drains reset to ground.
+   * - With the common source reset to ground, 10 mV on a latch PMOS moved
+       the offset by 10.3 mV at ff_hot and decide_ns was 2.45 ns.
+     - Through their well on the common source the latch nodes rose before
+       the pair conducted, and the tail first had to charge the node from
+       ground.
+     - The common source floats in reset.
+   * - With the pair's well on its common source (latch 4/0.3 and 4/0.5 um,
+       pair 10/0.3 um): sigma 3.1 mV (tt), 2.6 mV (ss_cold) and 4.2 mV
+       (ff_hot); at ff_hot 4 of 30 samples lost a decision edge and their
+       run; decide_ns 2.15 ns.
+     - The latch offset reached the input divided by only 1.4 (PMOS) and
+       1.8 (NMOS) at ff_hot, and that division changes with the length of
+       the reset.
+     - The pair's n-well on VDD: 2.4 and 2.6 at ff_hot, sigma 3.2 mV.
+   * - Larger latch PMOS (8/0.4 um), the pair's well still on its common
+       source: sigma 7.3 mV at ff_hot.
+     - More capacitance on the drains and latch nodes; the gains ahead of the
+       latch were not measured for this version.
+     - Latch PMOS kept at 4/0.3 um.
+   * - The pair at 10/0.4 um, which took sigma at ff_hot from 3.2 to 3.0 mV,
+       raised decide_cm06_ns to 2.34 ns.
+     - At 0.6 V the winning latch node, fed through a weak input device,
+       crawled up to the first inverter's threshold of about 0.7 V.
+     - First inverter's NMOS 1.2/0.5 um and a weak pull-up: 2.20 ns.
+   * - The first evaluation after the operating point decided about 1.3 mV
+       away from later ones, and the offset ramp lost its start.
+     - At the operating point the common source sits at its leakage level
+       (0.19 V against 0.48 V after a 3.3 ns reset).
+     - The bench holds the ramp's start through two evaluations.
+   * - The input capacitance counted from the charge over whole cycles
+       scattered from 8 to 17 fF.
+     - The kickback moves about 20 fC a cycle through the input, against
+       0.1 fC for a 10 mV step.
+     - A small-signal analysis in reset for the figure, and the difference of
+       two runs for the estimate in evaluation; a 100 fF test capacitor read
+       back as 100.0 fF by both.
 
 3 Reference hold
 ================

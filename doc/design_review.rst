@@ -179,9 +179,13 @@ listed in the sign-off pending list.
      - The comparator is a double-tail dynamic comparator, not the specified
        PMOS-input StrongARM with an SR latch.
      - major
-     - A StrongARM with a current-limited tail and larger input and latch
-       devices; three recorded attempts before the double-tail may stay.
-     - later: comparator_offset row on the StrongARM
+     - A StrongARM with a current-limited tail, a tail boost timed by the
+       drains or by the input common mode, and larger input and latch
+       devices. The input pair's well is on VDD rather than on its common
+       source (R4), since the boost holds the common source near VDD at
+       0.6 V (design notes, section 2).
+     - comparator_offset row on the StrongARM; decide_ns and decide_cm06_ns
+       printed by the comparator bench at every corner
    * - V2
      - With the driver PMOS equal to the NMOS, on the 0.9 V rail with its body
        on VDD, the 128 group's bottom plate is kicked from 0.9 V to 0.21 V
@@ -218,7 +222,8 @@ listed in the sign-off pending list.
        nominal capacitors.
      - minor
      - A make target runs 8 fixed seeds at tt, with the result recorded.
-     - later: make mismatch
+     - make mismatch, recorded in the README (section 6.2): 8 samples at tt,
+       one of them at 1.906 LSB, above the typical limit, listed as open
    * - V8
      - The decision is captured by several registers; after synthesis a late
        Q can switch both DAC sides, neither, or leave the code out of step

@@ -29,15 +29,18 @@ The following sketch shows the signal path.
 
 The table below gives the measured figures. The CDAC side is the extracted
 layout and every other analog block is its transistor schematic, with the
-sequencer's RTL in d_cosim for the whole-circuit rows. Each figure comes from
-one whole run of .ci/run on a clean clone; the comparator figure at ss_cold is
-from an earlier `signoff sim` run on the same comparator.
+sequencer's RTL in d_cosim for the whole-circuit rows. The comparator is now
+the PMOS-input StrongARM. The comparator row and the conversion figures at tt
+and ss_cold come from `signoff sim` runs with it. Every other figure comes
+from one whole run of .ci/run on a clean clone made with the earlier
+two-stage comparator, and those rows have not been run again with the
+StrongARM.
 
 | Row | Limit | Value | Corner | From |
 |---|---|---|---|---|
-| conversion_typ, code error | at most 1.5 LSB | 0.37 LSB | tt | extracted CDAC, schematic blocks |
-| conversion_corners, code error | at most 3 LSB | 0.37, 0.49, 0.604 LSB | tt, ss_cold, ff_hot | extracted CDAC, schematic blocks |
-| comparator_offset, mean and 3 sigma of 30 samples | within 15 mV | 10.09 mV (tt), 8.97 mV (ss_cold) | tt, ss_cold | schematic |
+| conversion_typ, code error | at most 1.5 LSB | 0.43 LSB (StrongARM) | tt | extracted CDAC, schematic blocks |
+| conversion_corners, code error | at most 3 LSB | 0.43, 1.33 LSB (StrongARM); 0.604 LSB (two-stage comparator) | tt, ss_cold; ff_hot | extracted CDAC, schematic blocks |
+| comparator_offset, mean and 3 sigma of 30 samples | within 15 mV | 7.32, 6.49, 9.07 mV | tt, ss_cold, ff_hot | schematic |
 | wakeup, first-code error | at most 3 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks |
 | top_plate_low (own row) | at least -0.25 V | 0.082, 0.103, 0.065 V | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks |
 | top_plate_high (own row) | at most 1.14 V | 1.088, 1.077, 1.101 V | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks |
@@ -106,7 +109,8 @@ lists them with the ngspice analysis time of the clean-clone sign-off run, on
 | Bench | Content | Analysis time (s) |
 |---|---|---|
 | conversion | whole circuit, 16 conversions: a settling one, then -0.85 V, 0 V and +0.85 V as groups of four at 1/8 and 3/8 LSB either side, and -0.5, +0.07 and +0.6 V | 390, 431, 380 (tt, ss_cold, ff_hot) |
-| comparator | comparator with 2.1 pF source capacitance and its logic load; offset from slow ramps at 0.2 V common mode, decision times at 0.2 and 0.6 V common mode | 1.2 a sample (tt, 30 samples) |
+| comparator | comparator with 2.1 pF source capacitance and its logic load; offset from slow ramps at 0.2 V common mode, decision times at 0.2 and 0.6 V common mode, input capacitance in reset and kickback at both | about 12 s of ngspice elapsed time a sample (tt, `signoff sim`, one run alone) |
+| comparator_noise | the comparator's input stage frozen halfway through integration at 0.2 V; .noise weighted by the integration time, an estimate; no row | about 1 s (tt, `signoff sim`) |
 | wakeup | whole circuit, three power-downs of 50 us with CLK stopped, each followed by at least eight conversions of -0.72, +0.72 and +0.85 V | 1097, 1097, 1098 (tt, ss_cold, ff_hot at 95 C) |
 | droop | reference hold and both CDAC sides in power-down for 50 us, VREF pin at 0 V; droop from 200 ns after PD rises, after the switch-off step (printed apart as entry_mv, about +1.8 mV); prints each device's current on VREFH | 4.0 and 4.1 (ff_hot at 1.14 and 1.26 V) |
 | pd_current | whole circuit at -0.85 V: PD rises while the fourth conversion tracks and RST_N falls nine cycles later; supply and VREF current in the last microsecond of five, and the top plates from PD rising to the end | 116, 131, 116 (tt, ss_cold, ff_hot at 95 C) |
@@ -166,7 +170,70 @@ layer and condition with the count and the worst case, and exits as below.
 | 1 | at least one violation |
 | 2 | cannot measure: missing or unreadable file, no such cell, or no Metal1 or other required layer |
 
-## 6 Documents
+## 6 Crossings and mismatch
+
+### 6.1 Crossings of the ranges
+
+`make crossings` runs each block's shortest bench once, outside CI, at the
+crossings of the specification's ranges that the three sign-off corners leave
+out, with the configurations corners/crossings.toml and
+corners/cdac_crossings.toml. The table below gives the main figure of each
+bench from that run (schematic blocks, extracted CDAC for cdac_settle).
+
+| Bench | Figure | ss, 1.26 V, -20 C | ff, 1.14 V, 95 C | ss, bcs passives, 1.14 V, -20 C | ff, wcs passives, 1.26 V, 95 C |
+|---|---|---|---|---|---|
+| comparator | decide_ns, at most 2.5 | 1.80 | 1.86 | 2.25 | 1.62 |
+| comparator | decide_cm06_ns, at most 2.5 | 1.28 | 1.08 | 2.20 | 0.84 |
+| comparator | cin_cm02_ff, cin_cm06_ff | 16.1, 16.2 | 16.0, 16.3 | 16.2, 16.4 | 15.8, 16.0 |
+| comparator | kickback_mv | 1.57 | 1.22 | 1.09 | 1.77 |
+| cdac_settle | settle_lsb, at most 0.25 | 0.135 | 0.088 | 0.118 | 0.045 |
+| droop | droop_mv, at most 0.9 | 0.006 | 0.032 | 0.007 | -0.144 (a rise) |
+| droop | entry_mv | 1.19 | 1.75 | 1.39 | 1.49 |
+| sampling_switch | ron_max_ohm | 122 | 160 | 162 | 136 |
+| sampling_switch | device_v_max_other (V) | 1.32 | 1.18 | 1.21 | 1.30 |
+
+Every block works at every crossing and meets the limits of its rows. The
+sampling-switch bench also prints device_v_max across TOPP and VSS: 1.35,
+1.65, 1.53 and 1.56 V at the crossings, and 1.51, 1.51 and 1.57 V at tt,
+ss_cold and ff_hot. It comes from the bench's own step, which moves a whole
+side's bottom plate by 0.9 V at once with SAMPLE high; the sequencer never
+does this (design review, S1). The whole-circuit wakeup bench at ff, 1.14 V
+and 95 C (`signoff sim ... wakeup --corner ff_hot --at vdd=1.14`) gave a first
+code error of 0 LSB and top plates from 0.081 to 1.110 V, within the
+top_plate_low and top_plate_high rows; that run had the earlier two-stage
+comparator and the budgeted bridge delays. The block benches in the table ran
+with the StrongARM comparator.
+
+### 6.2 Mismatch
+
+`make mismatch` runs fixed-seed mismatch samples outside CI: the conversion
+bench over 8 samples at tt (whole circuit, extracted CDAC with the kit's
+cap_cmim mismatch, schematic blocks) and the comparator bench over 30 samples
+at ss_cold and ff_hot (schematic). The table below gives every conversion
+sample from that run.
+
+| Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| code_error_lsb | 1.077 | 0.761 | 1.048 | 1.906 | 0.619 | 0.741 | 1.093 | 1.419 |
+| offset_lsb | 2.000 | 2.750 | -2.250 | 0.250 | -0.250 | -1.500 | -0.750 | 0.750 |
+| gain_error_pct | 2.444 | 2.470 | 2.444 | 2.625 | 2.677 | 2.496 | 2.574 | 2.625 |
+
+Sample 4 misses the typical limit of 1.5 LSB, with an error of +1.906 LSB at
++0.6 V and -0.817 LSB at -0.5 V; every sample is within the 3 LSB of the
+corners. The nominal run gives 0.43 LSB, and the capacitor mismatch of the
+kit (1 % for 1 um2) moves a group by about 0.1 unit, so the spread most
+likely comes from the comparator's mismatch; the cause is not analysed yet,
+and the item stands in signoff/pending.
+
+The comparator's offset_mv per sample, in the order of the seeds 1 to 30, is
+listed below (mV).
+
+| Corner | Samples | Mean and 3 sigma |
+|---|---|---|
+| ss_cold | 1.16, 1.13, -1.66, 4.25, -1.54, -1.22, 0.89, -0.90, -1.49, 2.17, 2.02, -1.35, 0.65, -1.19, 2.18, -0.50, 0.33, 4.07, -4.35, 0.43, -2.41, 2.97, 0.09, -1.37, -1.62, -1.38, 2.20, 1.68, 3.31, -2.03 | 6.49 (mean 0.22) |
+| ff_hot | 2.49, 3.47, -2.61, 5.44, -2.09, -0.80, 1.87, -1.86, -3.18, 3.67, 2.20, -2.24, -1.23, -2.81, 2.85, 0.18, -0.16, 5.31, -5.36, 0.40, 0.86, 4.37, 0.97, -0.67, -2.53, -1.39, 0.49, 0.09, 5.12, -4.54 | 9.07 (mean 0.28) |
+
+## 7 Documents
 
 - doc/design_review.rst: the failing cases of the plan's review and their fixes.
 - doc/design_notes.rst: the design failures met, with cause and fix.
