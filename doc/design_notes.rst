@@ -173,7 +173,8 @@ times the reset value; the CDAC settles in reset against the lower figure.
 Decisions at 0.5 V common mode, which the bench does not print, took 2.46 ns
 for 1 mV at ss_cold (to the set node, without the NOR latch, on a
 single-decision deck that was not kept). In whole-circuit conversion runs
-(extracted CDAC) the worst code error was 0.43 LSB at tt and 1.33 LSB at
+(extracted CDAC, before the bridge delays of the timing budget, `signoff sim`)
+the worst code error was 0.43 LSB at tt and 1.33 LSB at
 ss_cold, against 0.37 and 0.49 LSB with the two-stage comparator; the 1.33 LSB
 is one of the four inputs near -0.85 V (code 17 where its neighbours 0.44 mV
 away give 15). The likely cause, not yet confirmed by a probe of that
@@ -184,6 +185,27 @@ edge, so a last residue can be a fraction of 0.88 mV and stay unresolved at
 the falling edge. The NOR latch then keeps the previous decision, an error of
 at most 1 LSB by the plan (architecture, section 4), which the conversion
 rows allow at ss_cold.
+
+The clean-clone sign-off run with this comparator and the budgeted bridge
+delays gave conversion code errors of 0.43, 0.43 and 1.977 LSB at tt, ss_cold
+and ff_hot; the 1.977 LSB is the +0.6 V input (code 864), which the two-stage
+comparator converted within 0.604 LSB. The wake-up row gave one first code
+1 LSB above its settled value at ss_cold. Both are within their rows; the
+first stands in signoff/pending until its cause is found. Between the two common modes
+that the bench prints, 0.88 mV took 2.43 ns at 0.4 V and 2.58 ns at 0.5 V at
+ss_cold (`signoff sim ... comparator --at cmlow=0.4` and `0.5`), where the
+common-mode sensors of the boost are only partly on; decisions 1 to 3 run
+there, and they have redundancy.
+
+A conversion run at ss_cold with top plates, VREFR, CMP_CLK and Q saved
+(conversion bench, extracted CDAC, budgeted bridge delays; code error
+0.43 LSB) showed the top plates between 0.132 and 1.038 V and every late
+decision at about 0.16 V common mode crossing half supply within 2.48 ns of
+CMP_CLK rising. Decision 0 of the zero-input conversions, at 0.6 V common
+mode with 0.2 to 0.7 mV across the inputs, crossed only 3.1 to 3.29 ns after
+CMP_CLK rose, next to the capturing edge. Its 31.5 LSB of redundancy absorbs
+the decision either way, but the register that captures Q (review finding
+V8) must then settle from a late input, which the logic's timing must cover.
 
 2.2 Failures
 ------------

@@ -29,27 +29,26 @@ The following sketch shows the signal path.
 
 The table below gives the measured figures. The CDAC side is the extracted
 layout and every other analog block is its transistor schematic, with the
-sequencer's RTL in d_cosim for the whole-circuit rows. The comparator is now
-the PMOS-input StrongARM. The comparator row and the conversion figures at tt
-and ss_cold come from `signoff sim` runs with it. Every other figure comes
-from one whole run of .ci/run on a clean clone made with the earlier
-two-stage comparator, and those rows have not been run again with the
-StrongARM.
+sequencer's RTL in d_cosim for the whole-circuit rows; the comparator is the
+PMOS-input StrongARM. Each figure comes from one whole run of .ci/run on a
+clean clone, except where a `signoff sim` run or `make mismatch` is named.
 
 | Row | Limit | Value | Corner | From |
 |---|---|---|---|---|
-| conversion_typ, code error | at most 1.5 LSB | 0.43 LSB (StrongARM) | tt | extracted CDAC, schematic blocks |
-| conversion_corners, code error | at most 3 LSB | 0.43, 1.33 LSB (StrongARM); 0.604 LSB (two-stage comparator) | tt, ss_cold; ff_hot | extracted CDAC, schematic blocks |
-| comparator_offset, mean and 3 sigma of 30 samples | within 15 mV | 7.32, 6.49, 9.07 mV | tt, ss_cold, ff_hot | schematic |
-| wakeup, first-code error | at most 3 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks |
+| conversion_typ, code error | at most 1.5 LSB | 0.43 LSB | tt | extracted CDAC, schematic blocks |
+| conversion_corners, code error | at most 3 LSB | 0.43, 0.43, 1.977 LSB | tt, ss_cold, ff_hot | extracted CDAC, schematic blocks |
+| comparator_offset, mean and 3 sigma of 30 samples | within 15 mV | 7.32 mV (tt); 6.49, 9.07 mV (ss_cold, ff_hot, `make mismatch`) | tt; ss_cold, ff_hot | schematic |
+| decide (own row), 0.88 mV at 0.2 V common mode | at most 2.5 ns | 1.84, 2.25, 1.62 ns | tt, ss_cold, ff_hot | schematic |
+| decide_cm06 (own row), 55 mV at 0.6 V common mode | at most 2.5 ns | 1.16, 2.20, 0.84 ns | tt, ss_cold, ff_hot | schematic |
+| wakeup, first-code error | at most 3 LSB | 0, 1, 0 LSB | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks |
 | top_plate_low (own row) | at least -0.25 V | 0.082, 0.103, 0.065 V | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks |
-| top_plate_high (own row) | at most 1.14 V | 1.088, 1.077, 1.101 V | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks |
-| cdac_settle (own row of the CDAC) | at most 0.25 LSB | 0.032, 0.166, 0.029 LSB | tt, ss_cold, ff_hot | extracted CDAC, schematic blocks |
-| reset_plate_low (own row) | at least -0.25 V | -0.002, 0.022, -0.021 V | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks (`signoff sim` run) |
-| reset_plate_high (own row) | at most 1.14 V | 1.035, 1.035, 1.036 V | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks (`signoff sim` run) |
-| droop over 50 us | at most 0.9 mV | 0.032 mV (1.14 V), -0.182 mV (1.26 V), a rise | ff_hot | extracted CDAC, schematic blocks |
-| pd_current (stretch) | at most 2 uA | 0.106, 0.018, 0.549 uA | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks |
-| analog_power (stretch) | at most 0.7 mW | 0.0593 mW (VDD 31.1 uA, VREF 24.4 uA) | tt | extracted CDAC, schematic blocks |
+| top_plate_high (own row) | at most 1.14 V | 1.088, 1.077, 1.100 V | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks |
+| reset_plate_low (own row) | at least -0.25 V | -0.002, 0.022, -0.021 V | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks |
+| reset_plate_high (own row) | at most 1.14 V | 1.035, 1.035, 1.036 V | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks |
+| cdac_settle (own row of the CDAC) | at most 0.25 LSB | 0.032, 0.167, 0.029 LSB | tt, ss_cold, ff_hot | extracted CDAC, schematic blocks |
+| droop over 50 us, beside the hold step at entry (entry_mv) | at most 0.9 mV | 0.032 mV after a 1.75 mV step (1.14 V); -0.182 mV, a rise, after a 1.83 mV step (1.26 V) | ff_hot | extracted CDAC, schematic blocks |
+| pd_current (stretch) | at most 2 uA | 0.093, 0.015, 0.513 uA | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks |
+| analog_power (stretch) | at most 0.7 mW | 0.0691 mW (VDD 39.1 uA, VREF 24.6 uA) | tt | extracted CDAC, schematic blocks |
 | SNDR, model match, logic and flow rows | see signoff/pending | not built yet | | |
 
 The design has no feedback amplifier and no self-biased block, so it has no
@@ -108,18 +107,21 @@ lists them with the ngspice analysis time of the clean-clone sign-off run, on
 
 | Bench | Content | Analysis time (s) |
 |---|---|---|
-| conversion | whole circuit, 16 conversions: a settling one, then -0.85 V, 0 V and +0.85 V as groups of four at 1/8 and 3/8 LSB either side, and -0.5, +0.07 and +0.6 V | 390, 431, 380 (tt, ss_cold, ff_hot) |
-| comparator | comparator with 2.1 pF source capacitance and its logic load; offset from slow ramps at 0.2 V common mode, decision times at 0.2 and 0.6 V common mode, input capacitance in reset and kickback at both | about 12 s of ngspice elapsed time a sample (tt, `signoff sim`, one run alone) |
-| comparator_noise | the comparator's input stage frozen halfway through integration at 0.2 V; .noise weighted by the integration time, an estimate; no row | about 1 s (tt, `signoff sim`) |
-| wakeup | whole circuit, three power-downs of 50 us with CLK stopped, each followed by at least eight conversions of -0.72, +0.72 and +0.85 V | 1097, 1097, 1098 (tt, ss_cold, ff_hot at 95 C) |
-| droop | reference hold and both CDAC sides in power-down for 50 us, VREF pin at 0 V; droop from 200 ns after PD rises, after the switch-off step (printed apart as entry_mv, about +1.8 mV); prints each device's current on VREFH | 4.0 and 4.1 (ff_hot at 1.14 and 1.26 V) |
-| pd_current | whole circuit at -0.85 V: PD rises while the fourth conversion tracks and RST_N falls nine cycles later; supply and VREF current in the last microsecond of five, and the top plates from PD rising to the end | 116, 131, 116 (tt, ss_cold, ff_hot at 95 C) |
-| power | whole circuit, VDD and VREF power over the last ten of twelve conversions at 10 MS/s | 339 (tt) |
-| cdac_settle | both CDAC sides with the reference hold, the sampling switches and the comparator in reset as their load; three conversions (+0.85, -0.85 and +0.07 V) with the sequencer's timing; bottom-plate settling error at the start of each evaluation, VREFR at each decision | 52, 56, 50 (tt, ss_cold, ff_hot; run by signoff/cdac.toml) |
+| conversion | whole circuit, 16 conversions: a settling one, then -0.85 V, 0 V and +0.85 V as groups of four at 1/8 and 3/8 LSB either side, and -0.5, +0.07 and +0.6 V | 380, 396, 377 (tt, ss_cold, ff_hot) |
+| comparator | comparator with 2.1 pF source capacitance and its logic load; offset from slow ramps at 0.2 V common mode, decision times at 0.2 and 0.6 V common mode, input capacitance in reset and kickback at both | 1.2 of analysis, 14 of elapsed time a sample, since the analysis time counts only the last of its runs (tt, 30 samples and three nominal runs) |
+| comparator_noise | the comparator's input stage frozen halfway through integration at 0.2 V; .noise weighted by the integration time, an estimate; no row | about 1 (tt, `signoff sim`); the sign-off skips it, since no row uses it |
+| wakeup | whole circuit, three power-downs of 50 us with CLK stopped, each followed by at least eight conversions of -0.72, +0.72 and +0.85 V | 958, 957, 988 (tt, ss_cold, ff_hot at 95 C) |
+| droop | reference hold and both CDAC sides in power-down for 50 us, VREF pin at 0 V; droop from 200 ns after PD rises, after the switch-off step (printed apart as entry_mv, about +1.8 mV); prints each device's current on VREFH | 4.1 and 2.8 (ff_hot at 1.14 and 1.26 V) |
+| pd_current | whole circuit at -0.85 V: PD rises while the fourth conversion tracks and RST_N falls nine cycles later; supply and VREF current in the last microsecond of five, and the top plates from PD rising to the end | 108, 111, 113 (tt, ss_cold, ff_hot at 95 C) |
+| power | whole circuit, VDD and VREF power over the last ten of twelve conversions at 10 MS/s | 276 (tt) |
+| cdac_settle | both CDAC sides with the reference hold, the sampling switches and the comparator in reset as their load; three conversions (+0.85, -0.85 and +0.07 V) with the sequencer's timing; bottom-plate settling error at the start of each evaluation, VREFR at each decision | 44, 40, 41 (tt, ss_cold, ff_hot; run by signoff/cdac.toml, which also reruns it at each corner for a planted fault) |
 | sampling_switch | both sampling switches onto 2.1 pF loads; on-resistance, track error, largest device voltage | 7 to 12 (tt, ss_cold, ff_hot, from `signoff sim` runs); the sign-off skips it, since no row uses it |
 
 The whole-circuit benches run at reltol 1e-3 and set their maximum time step,
 for the reasons in the design notes. They exceed the plan's 300 s of CPU a run.
+The ngspice elapsed times of every run of that clean-clone sign-off add up to
+5401 s (1.50 CPU-hours): 5151 s in 45 runs of signoff/sar_adc.toml and 250 s
+in 6 runs of signoff/cdac.toml.
 
 ## 5 Layout
 
