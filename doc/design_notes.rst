@@ -191,7 +191,14 @@ delays gave conversion code errors of 0.43, 0.43 and 1.977 LSB at tt, ss_cold
 and ff_hot; the 1.977 LSB is the +0.6 V input (code 864), which the two-stage
 comparator converted within 0.604 LSB. The wake-up row gave one first code
 1 LSB above its settled value at ss_cold. Both are within their rows; the
-first stands in signoff/pending until its cause is found. Between the two common modes
+first stands in signoff/pending until its cause is found. A conversion run at
+ff_hot with the top plates, CMP_CLK and Q saved showed every decision of the
++0.6 V conversion following the sign of the top-plate difference, with 0.04 mV
+left at the last one, so the error lies in the top-plate transfer, not in a
+decision. The likely cause, not yet tested, is the comparator's input
+capacitance: about 16 fF in reset while the plates sample, about 50 fF at the
+end of each evaluation, and dependent on the common mode, which falls from
+0.6 to 0.16 V through a conversion. Between the two common modes
 that the bench prints, 0.88 mV took 2.43 ns at 0.4 V and 2.58 ns at 0.5 V at
 ss_cold (`signoff sim ... comparator --at cmlow=0.4` and `0.5`), where the
 common-mode sensors of the boost are only partly on; decisions 1 to 3 run
