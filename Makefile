@@ -106,7 +106,7 @@ mismatch: setup rtl layout
 	signoff sim $(CONFIG) comparator --corner ss_cold,ff_hot --samples 30 --out build/mismatch/comparator
 
 # Each block's shortest bench at the crossings of the specification's ranges.
-CROSSINGS := ss_cold_hv,ff_hot_lv,ss_pass_bcs,ff_pass_wcs
+CROSSINGS := ss_cold_hv,ss_hot,ff_hot_lv,ss_pass_bcs,ff_pass_wcs
 
 crossings: setup rtl layout
 	signoff sim corners/crossings.toml sampling_switch comparator droop --corner $(CROSSINGS) --out build/crossings/blocks

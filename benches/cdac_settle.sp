@@ -10,37 +10,43 @@ cdac_settle: both CDAC sides settling through three conversions
 * -----------------------------------------------------------------------------
 * Timing
 * -----------------------------------------------------------------------------
-* Conversions start at a rising CLK edge. Each sequencer output leaves its
-* source 0.40 ns after its CLK edge, the budget from the clock pin to the
-* blocks; the kit buffer behind it adds its own delay, so the plates get a
-* little less time than the budget.
-.param period   = {20n/3}
-.param delay    = 0.4n
-.param edge     = 50p
-.param settling = 10n
-.param first    = {settling + 15*period}
-.param second   = {settling + 30*period}
-.param third    = {settling + 45*period}
-.param rise     = {delay}
-.param fall     = {3.5*period + delay}
-.param move0    = {4.5*period + delay}
-.param move1    = {5.5*period + delay}
-.param move2    = {6.5*period + delay}
-.param move3    = {7.5*period + delay}
-.param move4    = {8.5*period + delay}
-.param move5    = {9.5*period + delay}
-.param move6    = {10.5*period + delay}
-.param move7    = {11.5*period + delay}
-.param move8    = {12.5*period + delay}
-.param move9    = {13.5*period + delay}
-.param restore  = {14.5*period + delay}
+* Conversions start at a rising CLK edge. Each sequencer output's source edge
+* is centred on its routed delay from the CLK edge that launches it (the
+* parameter file of the whole circuit, by supply), and the kit buffer behind
+* it adds its own. The settling error is read when CMP_CLK, from its own
+* source and kit buffer, crosses half supply at a replica comparator.
+.include ../circuits/sequencer_timing.sp
+
+.param period     = {20n/3}
+.param edge       = 50p
+.param settling   = 10n
+.param first      = {settling + 15*period}
+.param second     = {settling + 30*period}
+.param third      = {settling + 45*period}
+.param rise       = {route_sample_rise - edge/2}
+.param fall       = {3.5*period + route_sample_fall - edge/2}
+.param move0      = {4.5*period + route_dac - edge/2}
+.param move1      = {5.5*period + route_dac - edge/2}
+.param move2      = {6.5*period + route_dac - edge/2}
+.param move3      = {7.5*period + route_dac - edge/2}
+.param move4      = {8.5*period + route_dac - edge/2}
+.param move5      = {9.5*period + route_dac - edge/2}
+.param move6      = {10.5*period + route_dac - edge/2}
+.param move7      = {11.5*period + route_dac - edge/2}
+.param move8      = {12.5*period + route_dac - edge/2}
+.param move9      = {13.5*period + route_dac - edge/2}
+.param restore    = {14.5*period + route_dac - edge/2}
+.param clock_on   = {route_cmp_clk_rise - edge/2}
+.param clock_high = {period/2 + route_cmp_clk_fall - route_cmp_clk_rise - edge}
 
 * the control section reads these
-.csparam period = {period}
-.csparam delay  = {delay}
-.csparam first  = {first}
-.csparam second = {second}
-.csparam third  = {third}
+.csparam period      = {period}
+.csparam first       = {first}
+.csparam second      = {second}
+.csparam third       = {third}
+.csparam dac_delay   = {route_dac}
+.csparam sample_fall = {route_sample_fall}
+.csparam clock_delay = {route_cmp_clk_rise}
 
 * -----------------------------------------------------------------------------
 * Supplies and reference pin
@@ -86,8 +92,10 @@ VSAMPLE  sample_source 0  pwl(
 + {third+fall}        {vdd}  {third+fall+edge}    0 )
 
 * The comparator stays in reset, a load only, so its kickback is not in the
-* settling figure.
+* settling figure. CMP_CLK runs every cycle into a replica of its kit buffer,
+* wire and comparator, which gives the instant of each evaluation.
 VCOMPARE  compare_source  0  pwl(0 0 1 0)
+VCLOCK    clock_source    0  pulse(0 {vdd} {settling+clock_on} {edge} {edge} {clock_high} {period})
 VENABLE   enable_source   0  pwl(0 {vdd} 1 {vdd})
 VPD       pd_source       0  pwl(0 0 1 0)
 
@@ -197,6 +205,10 @@ CWRAL  rail_en  vss  4f
 CWQ    q        vss  3f
 CWQB   qb       vss  3f
 
+* replica of CMP_CLK's path for its timing
+XOCLK  cmp_clk_timing  clock_source  vdd vss sg13g2_buf_4
+CWCLK  cmp_clk_timing  vss  8f
+
 * -----------------------------------------------------------------------------
 * Analog blocks
 * -----------------------------------------------------------------------------
@@ -210,12 +222,21 @@ XCMP   topp topn cmp_clk q qb vdd vss comparator
 XBQ    q_buffer   q   vdd vss sg13g2_buf_1
 XBQB   qb_buffer  qb  vdd vss sg13g2_buf_1
 
+* replica comparator, 10 mV apart at the late decisions' common mode
+VREPP  replica_p  vss  0.205
+VREPN  replica_n  vss  0.195
+XCMPT  replica_p replica_n cmp_clk_timing qt qbt vdd vss comparator
+XBQT   qt_buffer   qt   vdd vss sg13g2_buf_1
+XBQBT  qbt_buffer  qbt  vdd vss sg13g2_buf_1
+CWQT   qt   vss  3f
+CWQBT  qbt  vss  3f
+
 XREF   vref_pin vrefh vrefr hold_en rail_en pd vdd vss reference_hold
 
 .control
 * Maximum steps of 20, 50 and 100 ps gave the same top-plate movement at
 * ff_hot (schematic CDAC).
-save v(topp) v(topn) v(vrefr) v(vrefh) v(vdd)
+save v(topp) v(topn) v(vrefr) v(vrefh) v(vdd) v(cmp_clk_timing)
 save v(dp0) v(dp1) v(dp2) v(dp3) v(dp4) v(dp5) v(dp6) v(dp7) v(dp8) v(dp9)
 save v(dn0) v(dn1) v(dn2) v(dn3) v(dn4) v(dn5) v(dn6) v(dn7) v(dn8) v(dn9)
 save v(xdacp.b0) v(xdacp.b1) v(xdacp.b2) v(xdacp.b3) v(xdacp.b4) v(xdacp.b5) v(xdacp.b6) v(xdacp.b7) v(xdacp.b8) v(xdacp.b9)
@@ -260,11 +281,12 @@ let plate_error = (plate_p - plate_n)/512
 * -----------------------------------------------------------------------------
 * Each decision
 * -----------------------------------------------------------------------------
-* Decision k evaluates from the rising edge of cycle 4+k plus the delay until
-* group k moves at the falling edge plus the delay; after decision 10 every
-* plate returns to VREFR at that instant. The settling error is read at the
-* start; the top plates' movement over the evaluation, which also holds the
-* reference's recovery, is printed beside it.
+* Group k-1 moves at the falling edge of cycle 3+k plus the DAC delay, and
+* decision k evaluates from the next CMP_CLK rise at the replica comparator;
+* after decision 10 every plate returns to VREFR at the next falling edge.
+* The settling error is read at that rise; the top plates' movement over the
+* evaluation, which also holds the reference's recovery, is printed beside it.
+let half             = rail/2
 let starts           = vector(3)
 let starts[0]        = first
 let starts[1]        = second
@@ -278,14 +300,18 @@ let conversion       = 0
 while conversion < 3
   let decision = 1
   while decision <= 10
-    let time_start = starts[conversion] + (4 + decision)*period + delay
-    let time_end   = time_start + period/2
+    let time_move  = starts[conversion] + (3.5 + decision)*period + dac_delay
+    let time_start = sentinel
+    meas tran time_start when v(cmp_clk_timing)=$&half rise=1 td=$&time_move
     let at_start = sentinel
     let at_end   = sentinel
     let error    = sentinel
-    meas tran at_start find vdiff       at=$&time_start
-    meas tran at_end   find vdiff       at=$&time_end
-    meas tran error    find plate_error at=$&time_start
+    if time_start > time_move
+      let time_end = time_start + period/2
+      meas tran at_start find vdiff       at=$&time_start
+      meas tran at_end   find vdiff       at=$&time_end
+      meas tran error    find plate_error at=$&time_start
+    end
     if at_start > sentinel and at_end > sentinel and error > sentinel
       if abs(error) > worst
         let worst = abs(error)
@@ -308,9 +334,13 @@ end
 * -----------------------------------------------------------------------------
 let decision = 1
 while decision <= 10
-  let time_start  = first + (4 + decision)*period + delay
+  let time_move   = first + (3.5 + decision)*period + dac_delay
+  let time_start  = sentinel
   let vrefr_start = sentinel
-  meas tran vrefr_start find v(vrefr) at=$&time_start
+  meas tran time_start when v(cmp_clk_timing)=$&half rise=1 td=$&time_move
+  if time_start > time_move
+    meas tran vrefr_start find v(vrefr) at=$&time_start
+  end
   if vrefr_start > sentinel
     let vrefr_mv = vrefr_start*1e3
     echo "vrefr_mv_$&decision = $&vrefr_mv"
@@ -321,8 +351,8 @@ while decision <= 10
 end
 
 * sampling instant, then the return of the plates after decision 10
-let time_sample = first + 3.5*period + delay
-let time_done   = first + 14.5*period + delay
+let time_sample = first + 3.5*period + sample_fall
+let time_done   = first + 14.5*period + dac_delay
 let vrefh_sample = sentinel
 let vrefh_done   = sentinel
 meas tran vrefh_sample find v(vrefh) at=$&time_sample
@@ -333,6 +363,10 @@ if vrefh_sample > sentinel and vrefh_done > sentinel
 else
   let missing = missing + 1
 end
+
+* from a DAC output leaving the sequencer to CMP_CLK leaving it
+let window = (period/2 + clock_delay - dac_delay)*1e9
+echo "settle_window_ns = $&window"
 
 * A lost measure prints no settling figure, so the row fails.
 if missing eq 0

@@ -2,17 +2,45 @@
 * sar_adc.sp  Top level joining the analog blocks and sequencer
 * =============================================================================
 
+.include $ROOT/circuits/sequencer_timing.sp
+
 * The sequencer runs in d_cosim (Icarus). Every bridge output drives a kit
-* standard cell, so no ideal source reaches an analog block. The bridge delays
-* are the logic's timing budget (design review, section 2): 0.25 ns from a
-* clock edge to an output at the macro's cell, 0.05 ns from an input pin to
-* its register, and for Q the budget's 0.35 ns plus the 0.05 ns that the CLK
-* pin's own bridge adds to the capturing register's clock.
-.model sequencer_logic d_cosim simulation="ivlng" delay=0.25n
+* standard cell, so no ideal source reaches an analog block. The delays are
+* the routed sequencer's, from its CLK pin to its output pins and to the
+* latest Q still captured (parameter file above). d_cosim has one delay for
+* all outputs, so each timed output gets the rest of its delay on a d_buffer.
+* d_cosim cuts a step to a third of its delay past an output; at 10 ps that
+* fell inside ngspice's least step, the cosim ran ahead of a rejected step
+* (time reversal) and the run was void.
+.param cosim_delay  = 100p
+.param bridge_edge  = 30p
+.param input_bridge = 50p
+
+* The cosim captures Q when its CLK falls, so the Q bridge exceeds the clock
+* bridge by the capture instant's lead on the falling edge. Where Q may come
+* after the edge, the clock bridge grows instead and every output loses it.
+.param clock_bridge = {max(input_bridge, route_q_capture + input_bridge)}
+.param q_bridge     = {clock_bridge - route_q_capture}
+.param output_lag   = {clock_bridge + cosim_delay + bridge_edge/2}
+
+.model sequencer_logic d_cosim simulation="ivlng" delay={cosim_delay}
 + sim_args=["$ROOT/build/rtl/sar_sequencer_cosim.vvp"]
-.model logic_in  adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p
-.model logic_q   adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=400p fall_delay=400p
-.model logic_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=30p t_fall=30p
+.model logic_clock adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
++ rise_delay={clock_bridge} fall_delay={clock_bridge}
+.model logic_in    adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
++ rise_delay={input_bridge} fall_delay={input_bridge}
+.model logic_q     adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
++ rise_delay={q_bridge} fall_delay={q_bridge}
+.model logic_out   dac_bridge out_low=0 out_high={vdd} out_undef=0
++ t_rise={bridge_edge} t_fall={bridge_edge}
+
+* rest of each routed delay
+.model delay_cmp_clk d_buffer
++ rise_delay={route_cmp_clk_rise - output_lag} fall_delay={route_cmp_clk_fall - output_lag}
+.model delay_sample  d_buffer
++ rise_delay={route_sample_rise - output_lag}  fall_delay={route_sample_fall - output_lag}
+.model delay_dac     d_buffer
++ rise_delay={route_dac - output_lag}          fall_delay={route_dac - output_lag}
 
 .subckt sar_adc vinp vinn vref clk rst_n pd dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 done vdd vss
 
@@ -38,9 +66,10 @@ XBQ   q_buf   q     vdd vss sg13g2_buf_1
 XBQB  qb_buf  qb    vdd vss sg13g2_buf_1
 
 * sequencer
-ABIN [clk_buf rst_buf pd_buf] [d_clk d_rst d_pd] logic_in
-ABQ  [q_buf] [d_q] logic_q
-ASEQ [d_clk d_rst d_pd d_q]
+ABCLK [clk_buf] [d_clk] logic_clock
+ABIN  [rst_buf pd_buf] [d_rst d_pd] logic_in
+ABQ   [q_buf] [d_q] logic_q
+ASEQ  [d_clk d_rst d_pd d_q]
 + [
 +  d_sample d_cmp_clk d_hold_en d_rail_en d_dp0 d_dp1 d_dp2 d_dp3
 +  d_dp4 d_dp5 d_dp6 d_dp7 d_dp8 d_dp9 d_dn0 d_dn1
@@ -48,10 +77,35 @@ ASEQ [d_clk d_rst d_pd d_q]
 +  d_dout0 d_dout1 d_dout2 d_dout3 d_dout4 d_dout5 d_dout6 d_dout7
 +  d_dout8 d_dout9 d_done
 + ] null sequencer_logic
+
+* routed delays; HOLD_EN, RAIL_EN, DOUT and DONE leave without one
+ARSAM  d_sample   r_sample   delay_sample
+ARCMP  d_cmp_clk  r_cmp_clk  delay_cmp_clk
+ARDP0  d_dp0      r_dp0      delay_dac
+ARDP1  d_dp1      r_dp1      delay_dac
+ARDP2  d_dp2      r_dp2      delay_dac
+ARDP3  d_dp3      r_dp3      delay_dac
+ARDP4  d_dp4      r_dp4      delay_dac
+ARDP5  d_dp5      r_dp5      delay_dac
+ARDP6  d_dp6      r_dp6      delay_dac
+ARDP7  d_dp7      r_dp7      delay_dac
+ARDP8  d_dp8      r_dp8      delay_dac
+ARDP9  d_dp9      r_dp9      delay_dac
+ARDN0  d_dn0      r_dn0      delay_dac
+ARDN1  d_dn1      r_dn1      delay_dac
+ARDN2  d_dn2      r_dn2      delay_dac
+ARDN3  d_dn3      r_dn3      delay_dac
+ARDN4  d_dn4      r_dn4      delay_dac
+ARDN5  d_dn5      r_dn5      delay_dac
+ARDN6  d_dn6      r_dn6      delay_dac
+ARDN7  d_dn7      r_dn7      delay_dac
+ARDN8  d_dn8      r_dn8      delay_dac
+ARDN9  d_dn9      r_dn9      delay_dac
+
 ABOUT [
-+  d_sample d_cmp_clk d_hold_en d_rail_en d_dp0 d_dp1 d_dp2 d_dp3
-+  d_dp4 d_dp5 d_dp6 d_dp7 d_dp8 d_dp9 d_dn0 d_dn1
-+  d_dn2 d_dn3 d_dn4 d_dn5 d_dn6 d_dn7 d_dn8 d_dn9
++  r_sample r_cmp_clk d_hold_en d_rail_en r_dp0 r_dp1 r_dp2 r_dp3
++  r_dp4 r_dp5 r_dp6 r_dp7 r_dp8 r_dp9 r_dn0 r_dn1
++  r_dn2 r_dn3 r_dn4 r_dn5 r_dn6 r_dn7 r_dn8 r_dn9
 +  d_dout0 d_dout1 d_dout2 d_dout3 d_dout4 d_dout5 d_dout6 d_dout7
 +  d_dout8 d_dout9 d_done
 + ] [

@@ -40,6 +40,7 @@ clean clone, except where a `signoff sim` run or `make mismatch` is named.
 | comparator_offset, mean and 3 sigma of 30 samples | within 15 mV | 7.32 mV (tt); 6.49, 9.07 mV (ss_cold, ff_hot, `make mismatch`) | tt; ss_cold, ff_hot | schematic |
 | decide (own row), 0.88 mV at 0.2 V common mode | at most 2.5 ns | 1.84, 2.25, 1.62 ns | tt, ss_cold, ff_hot | schematic |
 | decide_cm06 (own row), 55 mV at 0.6 V common mode | at most 2.5 ns | 1.16, 2.20, 0.84 ns | tt, ss_cold, ff_hot | schematic |
+| decide_mid (own row), 0.88 mV at 0.22 and 0.158 V common mode | at most 2.5 ns | 1.87, 2.28, 1.65 ns (`signoff sim`) | tt, ss_cold, ff_hot | schematic |
 | wakeup, first-code error | at most 3 LSB | 0, 1, 0 LSB | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks |
 | top_plate_low (own row) | at least -0.25 V | 0.082, 0.103, 0.065 V | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks |
 | top_plate_high (own row) | at most 1.14 V | 1.088, 1.077, 1.100 V | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks |
@@ -120,18 +121,25 @@ lists them with the ngspice analysis time of the clean-clone sign-off run, on
 | Bench | Content | Analysis time (s) |
 |---|---|---|
 | conversion | whole circuit, 16 conversions: a settling one, then -0.85 V, 0 V and +0.85 V as groups of four at 1/8 and 3/8 LSB either side, and -0.5, +0.07 and +0.6 V | 380, 396, 377 (tt, ss_cold, ff_hot) |
-| comparator | comparator with 2.1 pF source capacitance and its logic load; offset from slow ramps at 0.2 V common mode, decision times at 0.2 and 0.6 V common mode, input capacitance in reset and kickback at both | 1.2 of analysis, 14 of elapsed time a sample, since the analysis time counts only the last of its runs (tt, 30 samples and three nominal runs) |
+| comparator | comparator with 2.1 pF source capacitance and its logic load; offset from slow ramps at 0.2 V common mode, decision times at 0.2, 0.6, 0.22 and 0.158 V common mode (the last two about their own thresholds), input capacitance in reset and kickback at both | 1.2 of analysis, 14 of elapsed time a sample, since the analysis time counts only the last of its runs (tt, 30 samples and three nominal runs) |
 | comparator_noise | the comparator's input stage frozen halfway through integration at 0.2 V; .noise weighted by the integration time, an estimate; no row | about 1 (tt, `signoff sim`); the sign-off skips it, since no row uses it |
 | wakeup | whole circuit, three power-downs of 50 us with CLK stopped, each followed by at least eight conversions of -0.72, +0.72 and +0.85 V | 958, 957, 988 (tt, ss_cold, ff_hot at 95 C) |
 | droop | reference hold and both CDAC sides in power-down for 50 us, VREF pin at 0 V; droop from 200 ns after PD rises, after the switch-off step (printed apart as entry_mv, about +1.8 mV); prints each device's current on VREFH | 4.1 and 2.8 (ff_hot at 1.14 and 1.26 V) |
 | pd_current | whole circuit at -0.85 V: PD rises while the fourth conversion tracks and RST_N falls nine cycles later; supply and VREF current in the last microsecond of five, and the top plates from PD rising to the end | 108, 111, 113 (tt, ss_cold, ff_hot at 95 C) |
 | power | whole circuit, VDD and VREF power over the last ten of twelve conversions at 10 MS/s | 276 (tt) |
-| cdac_settle | both CDAC sides with the reference hold, the sampling switches and the comparator in reset as their load; three conversions (+0.85, -0.85 and +0.07 V) with the sequencer's timing; bottom-plate settling error at the start of each evaluation, VREFR at each decision | 44, 40, 41 (tt, ss_cold, ff_hot; run by signoff/cdac.toml, which also reruns it at each corner for a planted fault) |
+| cdac_settle | both CDAC sides with the reference hold, the sampling switches and the comparator in reset as their load; three conversions (+0.85, -0.85 and +0.07 V) with the routed sequencer's delays; bottom-plate settling error when CMP_CLK rises at a replica comparator, VREFR at each decision, and the window from a DAC output to CMP_CLK at the sequencer's pins | 44, 40, 41 (tt, ss_cold, ff_hot; run by signoff/cdac.toml, which also reruns it at each corner for a planted fault) |
 | model_sndr | command: block runs of the extracted CDAC, the comparator (offset, .noise estimate) and the reference hold at the corner, then the real-number model with a 4096-conversion sine and a ramp | about 2 minutes a corner |
 | model_match | command: the block runs, the conversion bench's sixteen conversions on the whole circuit, and the model with noise off | about 380 s of analysis a corner for the whole circuit |
 | logic_bench, logic_reset | command: the sequencer's self-checking bench with the model, and its reset test, in Icarus | a few seconds |
 | flow | command: the stock OpenROAD flow on the sequencer (flow/run_flow.sh), slack at the slow and fast library corners, route and antenna checks, power from gate-level activity | about 4 minutes |
 | sampling_switch | both sampling switches onto 2.1 pF loads; on-resistance, track error, largest device voltage | 7 to 12 (tt, ss_cold, ff_hot, from `signoff sim` runs); the sign-off skips it, since no row uses it |
+
+The whole-circuit benches and cdac_settle take the routed sequencer's delays
+from its pins (CLK to CMP_CLK, SAMPLE and the DAC outputs, and the latest Q
+still captured) from circuits/sequencer_timing.sp, which
+measure/sequencer_timing.py writes from the flow bench's route_*_ns figures.
+A deck gets only its supply from signoff, so the supply selects the library
+corner: slow below 1.17 V (ss_cold), fast above 1.23 V (ff_hot), else typical.
 
 The whole-circuit benches run at reltol 1e-3 and set their maximum time step,
 for the reasons in the design notes. They exceed the plan's 300 s of CPU a run.
@@ -210,7 +218,18 @@ bench from that run (schematic blocks, extracted CDAC for cdac_settle).
 | sampling_switch | ron_max_ohm | 122 | 160 | 162 | 136 |
 | sampling_switch | device_v_max_other (V) | 1.32 | 1.18 | 1.21 | 1.30 |
 
-Every block works at every crossing and meets the limits of its rows. The
+The table's runs came before the slow-hot crossing (ss, wcs passives, 1.14 V,
+95 C) was added and before cdac_settle took the routed delays. At the
+slow-hot crossing the comparator takes 2.57 ns (decide_ns), 2.60 ns
+(decide_mid_ns) and 1.77 ns (decide_cm06_ns), and 2.52 to 2.63, 2.56 to 2.70
+and 1.76 to 1.81 ns over 30 fixed-seed mismatch samples, against its 2.5 ns
+rows; cdac_settle gives 0.483 LSB in a 2.98 ns window with the slow library's
+delays (`signoff sim`, schematic comparator, extracted CDAC). At the other
+crossings the supply selects the delays, so ss at 1.26 V takes the fast
+library's.
+
+Every block works at every crossing of the table and meets the limits of
+its rows. The
 sampling-switch bench also prints device_v_max across TOPP and VSS: 1.35,
 1.65, 1.53 and 1.56 V at the crossings, and 1.51, 1.51 and 1.57 V at tt,
 ss_cold and ff_hot. It comes from the bench's own step, which moves a whole
