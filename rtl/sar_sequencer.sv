@@ -116,10 +116,20 @@ module sar_sequencer #(
         end
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)              park_count <= '0;
-        else if (mode != PARK)   park_count <= '0;
-        else                     park_count <= park_count + 3'd1;
+    // Only park counts: the counter wraps to zero at its last step, where the
+    // mode leaves park, so its gate may close with the mode.
+    logic park_clk;
+
+    sar_clock_gate park_gate (
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .enable    (mode == PARK),
+        .gated_clk (park_clk)
+    );
+
+    always_ff @(posedge park_clk or negedge rst_n) begin
+        if (!rst_n) park_count <= '0;
+        else        park_count <= park_count + 3'd1;
     end
 
     // ---------------------------------------------------------------------------
@@ -260,82 +270,119 @@ module sar_sequencer #(
     end
 
     // ---------------------------------------------------------------------------
-    // Decisions
+    // Falling-edge clock gates
     // ---------------------------------------------------------------------------
-    // Decision k is captured at the falling edge of cycle 4 + k in
-    // decision_bits, the one register that samples Q; both DAC sides and the
-    // code derive from it, so a late Q cannot set them apart.
-    logic [3:0]  decision;
-    logic [10:0] decision_bits;
+    // The gates below run on the inverted CLK, so each latch takes its enable
+    // in the high half and the gated clock rises at the falling edge. Every
+    // enable is made of rising-edge registers alone, never of PD.
+    logic clk_fall;
+    logic park_last;
 
-    assign decision = cycle - 4'd4;
-
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n)                        decision_bits <= '0;
-        else if (running && cycle >= 4'd4) decision_bits[decision] <= comp_q;
-    end
+    assign clk_fall  = ~clk;
+    assign park_last = (mode == PARK) && (park_count == 3'(PARK_END));
 
     // ---------------------------------------------------------------------------
-    // Bottom-plate drivers
+    // Decisions and bottom-plate drivers
     // ---------------------------------------------------------------------------
-    // A decided group goes low on the side that its decision names; groups
-    // forced low by park, sleep and restore are held in plate_p and plate_n.
-    // The plates return to VREFR at the falling edge of cycle 14, half a cycle
-    // before SAMPLE rises.
-    logic [9:0] decided;
-    logic [9:0] plate_p;
-    logic [9:0] plate_n;
+    // Decision k is captured once, at the falling edge of cycle 4 + k, by the
+    // pair lower_p[k] and lower_n[k] on one gated clock: Q lowers the P side,
+    // its inverse the N side. The same clock returns both at the falling edge
+    // of cycle 14, half a cycle before SAMPLE rises, and once more in the last
+    // cycle of park, which clears a conversion that PD aborted. With the
+    // synchronised PD high they hold, so an aborted conversion stops stepping
+    // the plates.
+    logic [9:0] lower_p;
+    logic [9:0] lower_n;
+    logic [9:0] decision_clk;
 
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            plate_p <= '1;
-            plate_n <= '1;
-            decided <= '0;
-        end else begin
-            case (mode)
-                PARK: begin
-                    plate_p <= dac_p | park_mask;
-                    plate_n <= dac_n | park_mask;
-                end
-                SLEEP: begin
-                    plate_p <= '1;
-                    plate_n <= '1;
-                    decided <= '0;
-                end
-                WAKE: begin
-                    if (!pd_held) begin
-                        plate_p <= restore_mask;
-                        plate_n <= restore_mask;
-                    end
-                    decided <= '0;
-                end
-                default: begin
-                    if (!pd_held && cycle == LAST_CYCLE) begin
-                        plate_p <= '0;
-                        plate_n <= '0;
-                        decided <= '0;
-                    end else if (!pd_held && cycle >= 4'd4) begin
-                        decided[decision] <= 1'b1;
-                    end
-                end
-            endcase
+    for (genvar k = 0; k < 10; k++) begin : decision_slice
+        sar_clock_gate decision_gate (
+            .clk       (clk_fall),
+            .rst_n     (rst_n),
+            .enable    (park_last || (running && (cycle == 4'(k + 4) || cycle == LAST_CYCLE))),
+            .gated_clk (decision_clk[k])
+        );
+
+        always_ff @(posedge decision_clk[k] or negedge rst_n) begin
+            if (!rst_n) begin
+                lower_p[k] <= 1'b0;
+                lower_n[k] <= 1'b0;
+            end else if (!running) begin
+                lower_p[k] <= 1'b0;
+                lower_n[k] <= 1'b0;
+            end else if (!pd_held) begin
+                lower_p[k] <= (cycle != LAST_CYCLE) && comp_q;
+                lower_n[k] <= (cycle != LAST_CYCLE) && !comp_q;
+            end
         end
     end
 
-    // When Q is 1 the N side can show a runt as wide as the skew between
-    // decided and decision_bits, both launched by the same falling edge.
-    assign dac_p = plate_p | (decided & decision_bits[9:0]);
-    assign dac_n = plate_n | (decided & ~decision_bits[9:0]);
+    // Park and restore steps, clocked in park and wake-up alone. Park only
+    // adds groups to the decided ones, and the decision pairs clear in the
+    // last park cycle, when every group is parked here already, so no edge
+    // moves the two inputs of a DAC output in opposite directions.
+    logic       plate_clk;
+    logic [9:0] plate_p;
+    logic [9:0] plate_n;
+
+    sar_clock_gate plate_gate (
+        .clk       (clk_fall),
+        .rst_n     (rst_n),
+        .enable    (mode == PARK || mode == WAKE),
+        .gated_clk (plate_clk)
+    );
+
+    always_ff @(posedge plate_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            plate_p <= '1;
+            plate_n <= '1;
+        end else if (mode == PARK) begin
+            plate_p <= dac_p | park_mask;
+            plate_n <= dac_n | park_mask;
+        end else if (!pd_held) begin
+            plate_p <= restore_mask;
+            plate_n <= restore_mask;
+        end
+    end
+
+    assign dac_p = lower_p | plate_p;
+    assign dac_n = lower_n | plate_n;
 
     // ---------------------------------------------------------------------------
     // Code
     // ---------------------------------------------------------------------------
-    logic [9:0] code;
+    // The code follows the DAC: a group counts half its weight for each side
+    // that it left on VREFR, so a late Q that lowered both sides or neither
+    // counts what the CDAC did. Decision 10 has no group and one register.
+    // Both are taken at the falling edge of cycle 14, before the pairs clear.
+    logic       end_clk;
+    logic [9:0] group_sum;
+    logic [9:0] group_code;
+    logic       last_decision;
 
     always_comb begin
-        code = '0;
-        for (int k = 0; k <= 10; k++)
-            if (decision_bits[k]) code = code + weight(4'(k));
+        group_sum = '0;
+        for (int k = 0; k < 10; k++) begin
+            if (lower_p[k])  group_sum = group_sum + (weight(4'(k)) >> 1);
+            if (!lower_n[k]) group_sum = group_sum + (weight(4'(k)) >> 1);
+        end
+    end
+
+    sar_clock_gate end_gate (
+        .clk       (clk_fall),
+        .rst_n     (rst_n),
+        .enable    (running && cycle == LAST_CYCLE),
+        .gated_clk (end_clk)
+    );
+
+    always_ff @(posedge end_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            group_code    <= '0;
+            last_decision <= 1'b0;
+        end else begin
+            group_code    <= group_sum;
+            last_decision <= comp_q;
+        end
     end
 
     // ---------------------------------------------------------------------------
@@ -362,7 +409,7 @@ module sar_sequencer #(
 
     always_ff @(posedge output_clk or negedge rst_n) begin
         if (!rst_n) dout <= '0;
-        else        dout <= code;
+        else        dout <= group_code + 10'(last_decision);
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
