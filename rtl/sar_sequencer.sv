@@ -282,24 +282,26 @@ module sar_sequencer #(
     assign park_last = (mode == PARK) && (park_count == 3'(PARK_END));
 
     // ---------------------------------------------------------------------------
-    // Decisions and bottom-plate drivers
+    // Decisions
     // ---------------------------------------------------------------------------
     // Decision k is captured once, at the falling edge of cycle 4 + k, by the
     // pair lower_p[k] and lower_n[k] on one gated clock: Q lowers the P side,
-    // its inverse the N side. The same clock returns both at the falling edge
-    // of cycle 14, half a cycle before SAMPLE rises, and once more in the last
-    // cycle of park, which clears a conversion that PD aborted. With the
-    // synchronised PD high they hold, so an aborted conversion stops stepping
-    // the plates.
+    // its inverse the N side. The same clock clears the pair at the falling
+    // edge of cycle 0, after DOUT has taken the code, and in the last cycle of
+    // park, which clears a conversion that PD aborted. With the synchronised
+    // PD high a decision captures neither side.
+    logic       capture;
     logic [9:0] lower_p;
     logic [9:0] lower_n;
     logic [9:0] decision_clk;
+
+    assign capture = running && !pd_held && cycle != 4'd0;
 
     for (genvar k = 0; k < 10; k++) begin : decision_slice
         sar_clock_gate decision_gate (
             .clk       (clk_fall),
             .rst_n     (rst_n),
-            .enable    (park_last || (running && (cycle == 4'(k + 4) || cycle == LAST_CYCLE))),
+            .enable    (park_last || (running && (cycle == 4'(k + 4) || cycle == 4'd0))),
             .gated_clk (decision_clk[k])
         );
 
@@ -307,66 +309,16 @@ module sar_sequencer #(
             if (!rst_n) begin
                 lower_p[k] <= 1'b0;
                 lower_n[k] <= 1'b0;
-            end else if (!running) begin
-                lower_p[k] <= 1'b0;
-                lower_n[k] <= 1'b0;
-            end else if (!pd_held) begin
-                lower_p[k] <= (cycle != LAST_CYCLE) && comp_q;
-                lower_n[k] <= (cycle != LAST_CYCLE) && !comp_q;
+            end else begin
+                lower_p[k] <= capture && comp_q;
+                lower_n[k] <= capture && !comp_q;
             end
         end
     end
 
-    // Park and restore steps, clocked in park and wake-up alone. Park only
-    // adds groups to the decided ones, and the decision pairs clear in the
-    // last park cycle, when every group is parked here already, so no edge
-    // moves the two inputs of a DAC output in opposite directions.
-    logic       plate_clk;
-    logic [9:0] plate_p;
-    logic [9:0] plate_n;
-
-    sar_clock_gate plate_gate (
-        .clk       (clk_fall),
-        .rst_n     (rst_n),
-        .enable    (mode == PARK || mode == WAKE),
-        .gated_clk (plate_clk)
-    );
-
-    always_ff @(posedge plate_clk or negedge rst_n) begin
-        if (!rst_n) begin
-            plate_p <= '1;
-            plate_n <= '1;
-        end else if (mode == PARK) begin
-            plate_p <= dac_p | park_mask;
-            plate_n <= dac_n | park_mask;
-        end else if (!pd_held) begin
-            plate_p <= restore_mask;
-            plate_n <= restore_mask;
-        end
-    end
-
-    assign dac_p = lower_p | plate_p;
-    assign dac_n = lower_n | plate_n;
-
-    // ---------------------------------------------------------------------------
-    // Code
-    // ---------------------------------------------------------------------------
-    // The code follows the DAC: a group counts half its weight for each side
-    // that it left on VREFR, so a late Q that lowered both sides or neither
-    // counts what the CDAC did. Decision 10 has no group and one register.
-    // Both are taken at the falling edge of cycle 14, before the pairs clear.
-    logic       end_clk;
-    logic [9:0] group_sum;
-    logic [9:0] group_code;
-    logic       last_decision;
-
-    always_comb begin
-        group_sum = '0;
-        for (int k = 0; k < 10; k++) begin
-            if (lower_p[k])  group_sum = group_sum + (weight(4'(k)) >> 1);
-            if (!lower_n[k]) group_sum = group_sum + (weight(4'(k)) >> 1);
-        end
-    end
+    // Decision 10 has no group and one register.
+    logic end_clk;
+    logic last_decision;
 
     sar_clock_gate end_gate (
         .clk       (clk_fall),
@@ -376,12 +328,73 @@ module sar_sequencer #(
     );
 
     always_ff @(posedge end_clk or negedge rst_n) begin
-        if (!rst_n) begin
-            group_code    <= '0;
-            last_decision <= 1'b0;
-        end else begin
-            group_code    <= group_sum;
-            last_decision <= comp_q;
+        if (!rst_n) last_decision <= 1'b0;
+        else        last_decision <= comp_q;
+    end
+
+    // ---------------------------------------------------------------------------
+    // Bottom-plate drivers
+    // ---------------------------------------------------------------------------
+    // The decided groups drive the plates while drive is high. It falls at the
+    // falling edge of cycle 14, which returns the plates half a cycle before
+    // SAMPLE rises, and rises at the falling edge of cycle 1, after the pairs
+    // have cleared; with the synchronised PD high it stays, so the plates of
+    // an aborted conversion stay down for park.
+    logic drive_clk;
+    logic drive;
+
+    sar_clock_gate drive_gate (
+        .clk       (clk_fall),
+        .rst_n     (rst_n),
+        .enable    (running && (cycle == LAST_CYCLE || cycle == 4'd1)),
+        .gated_clk (drive_clk)
+    );
+
+    always_ff @(posedge drive_clk or negedge rst_n) begin
+        if (!rst_n) drive <= 1'b1;
+        else        drive <= pd_held || cycle != LAST_CYCLE;
+    end
+
+    // Park and restore steps, one register for both sides, clocked in park
+    // and wake-up alone. Park only adds groups, and the decision pairs clear
+    // in its last cycle, when every group is parked here already.
+    logic       plate_clk;
+    logic [9:0] plate;
+
+    sar_clock_gate plate_gate (
+        .clk       (clk_fall),
+        .rst_n     (rst_n),
+        .enable    (mode == PARK || mode == WAKE),
+        .gated_clk (plate_clk)
+    );
+
+    always_ff @(posedge plate_clk or negedge rst_n) begin
+        if (!rst_n)             plate <= '1;
+        else if (mode == PARK)  plate <= plate | park_mask;
+        else if (!pd_held)      plate <= restore_mask;
+    end
+
+    // No edge moves two inputs of a DAC output in opposite directions: the
+    // pairs change only with drive low or at a decision, drive only with the
+    // pairs steady, and the plate register only outside a conversion.
+    assign dac_p = (lower_p & {10{drive}}) | plate;
+    assign dac_n = (lower_n & {10{drive}}) | plate;
+
+    // ---------------------------------------------------------------------------
+    // Code
+    // ---------------------------------------------------------------------------
+    // The code follows the DAC: a group counts half its weight for each side
+    // that it left on VREFR, so a late Q that lowered both sides or neither
+    // counts what the CDAC did. The pairs hold until DOUT has taken it.
+    logic [9:0] decided_sum;
+    logic [9:0] split_sum;
+
+    always_comb begin
+        decided_sum = '0;
+        split_sum   = '0;
+        for (int k = 0; k < 10; k++) begin
+            if (lower_p[k] && !lower_n[k]) decided_sum = decided_sum + weight(4'(k));
+            if (lower_p[k] == lower_n[k])  split_sum   = split_sum + (weight(4'(k)) >> 1);
         end
     end
 
@@ -409,7 +422,7 @@ module sar_sequencer #(
 
     always_ff @(posedge output_clk or negedge rst_n) begin
         if (!rst_n) dout <= '0;
-        else        dout <= group_code + 10'(last_decision);
+        else        dout <= decided_sum + split_sum + 10'(last_decision);
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
