@@ -95,6 +95,7 @@ module sar_sequencer #(
 
     localparam int WAKE_BITS = $clog2(WAKE_END + 1);
 
+    (* fsm_encoding = "none" *)
     mode_t                mode;
     logic [2:0]           park_count;
     logic [WAKE_BITS-1:0] wake_count;
@@ -154,14 +155,16 @@ module sar_sequencer #(
     // Reference switches
     // ---------------------------------------------------------------------------
     // Both stay open while the synchroniser holds PD, so a PD pulse shorter
-    // than a cycle cannot close them while the mode is still RUN.
-    always_ff @(posedge clk or posedge pd_async) begin
+    // than a cycle cannot close them while the mode is still RUN. They close
+    // at a wake-up clock edge and stay closed through RUN, so they need no
+    // clock after wake-up; PD and RST_N open them at once.
+    always_ff @(posedge wake_clk or posedge pd_async) begin
         if (pd_async) begin
             hold_en <= 1'b0;
             rail_en <= 1'b0;
         end else begin
-            hold_en <= !pd_held && (running || (mode == WAKE && wake_count >= WAKE_BITS'(PIN_WAIT)));
-            rail_en <= !pd_held && (running || (mode == WAKE && wake_count >= WAKE_BITS'(PIN_WAIT)));
+            hold_en <= !pd_held && wake_count >= WAKE_BITS'(PIN_WAIT);
+            rail_en <= !pd_held && wake_count >= WAKE_BITS'(PIN_WAIT);
         end
     end
 
