@@ -95,6 +95,7 @@ module sar_sequencer #(
 
     localparam int WAKE_BITS = $clog2(WAKE_END + 1);
 
+    // two registers: a one-hot recoding would clock two more every cycle
     (* fsm_encoding = "none" *)
     mode_t                mode;
     logic [2:0]           park_count;

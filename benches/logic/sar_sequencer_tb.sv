@@ -21,6 +21,7 @@ module sar_sequencer_tb;
     localparam int     WAKE_LAST    = PIN_WAIT + RESTORE + WAKE_CYCLES;
     localparam int     RESTORE_STEP = 128;             // units raised net a step, at most
     localparam int     PULSE        = 3000;            // ps, short PD pulse
+    localparam int     GLITCH       = 1200;            // ps, PD pulse of the gate sweep
     localparam int     WAKE_LIMIT   = 80;              // cycles from PD falling to a DONE
     localparam longint TIME_LIMIT   = 64'd3_000_000_000;
 
@@ -111,6 +112,12 @@ module sar_sequencer_tb;
         checks++;
         if (!ok) fail(message);
     endtask
+
+    // counts a check whose message is formatted only when it fails
+    function automatic bit counted(input bit ok, input int count = 1);
+        checks  += count;
+        counted  = ok;
+    endfunction
 
     task automatic begin_case(input string name);
         case_name  = name;
@@ -244,14 +251,18 @@ module sar_sequencer_tb;
     // edges after PD falls; the pin wait and the restore follow, and RUN
     // starts after WAKE_CYCLES of recharge. After a long power-down both close
     // at the seventh rising edge after PD falls: two of the synchroniser, one
-    // to leave sleep, three of pin wait and one of their own register.
+    // to leave sleep, three of pin wait and one of their own register. The
+    // conversion cycle counts from 0 at the first RUN cycle, 15 a conversion.
     typedef enum int {REF_RUN, REF_PARK, REF_SLEEP, REF_WAKE} ref_mode_t;
 
     bit        checking = 1'b0;
     ref_mode_t ref_mode;
     int        ref_count;
+    int        ref_cycle = 0;
     int        ref_release;
     logic      ref_hold;
+    bit        park_due;
+    bit        park_ticked = 1'b0;
 
     always @(posedge clk) if (checking) begin : reference_step
         bit held;
@@ -259,6 +270,8 @@ module sar_sequencer_tb;
 
         held      = pd || !rst_n || ref_release < SYNC_EDGES;
         next_hold = !held && (ref_mode == REF_RUN || (ref_mode == REF_WAKE && ref_count >= PIN_WAIT));
+        park_due  = (ref_mode == REF_PARK) && rst_n;
+        ref_cycle = (ref_mode == REF_RUN && ref_cycle != CONVERSION - 1) ? ref_cycle + 1 : 0;
         case (ref_mode)
             REF_RUN:   if (held) begin ref_mode = REF_PARK; ref_count = 0; end
             REF_PARK:  if (ref_count == PARK_LAST) ref_mode = REF_SLEEP;
@@ -268,19 +281,22 @@ module sar_sequencer_tb;
                        else if (ref_count == WAKE_LAST) ref_mode = REF_RUN;
                        else ref_count++;
         endcase
-        if (!rst_n) begin ref_mode = REF_SLEEP; ref_count = 0; end
+        if (!rst_n) begin ref_mode = REF_SLEEP; ref_count = 0; ref_cycle = 0; end
         ref_release = (pd || !rst_n) ? 0 : ref_release + 1;
         ref_hold    = next_hold;
 
         #1;
-        expect_true(hold_en === ref_hold && rail_en === ref_hold,
-                    $sformatf("HOLD_EN %b RAIL_EN %b after a rising edge, plan %b", hold_en, rail_en, ref_hold));
+        if (!counted(park_ticked == park_due))
+            fail($sformatf("park counter clock %s at a rising edge", park_ticked ? "ticked" : "idle"));
+        park_ticked = 1'b0;
+        if (!counted(hold_en === ref_hold && rail_en === ref_hold))
+            fail($sformatf("HOLD_EN %b RAIL_EN %b after a rising edge, plan %b", hold_en, rail_en, ref_hold));
     end
 
     always @(negedge clk) if (checking) begin
         #1;
-        expect_true(hold_en === ref_hold && rail_en === ref_hold,
-                    $sformatf("HOLD_EN %b RAIL_EN %b after a falling edge, plan %b", hold_en, rail_en, ref_hold));
+        if (!counted(hold_en === ref_hold && rail_en === ref_hold))
+            fail($sformatf("HOLD_EN %b RAIL_EN %b after a falling edge, plan %b", hold_en, rail_en, ref_hold));
     end
 
     // =========================================================================
@@ -309,6 +325,7 @@ module sar_sequencer_tb;
     bit         override_valid = 1'b0;
     bit         collect_codes  = 1'b0;
     bit         code_seen [1024];
+    int         capture_ticks [11];
 
     always @(sample) begin
         sample_change_ps = $time;
@@ -333,6 +350,7 @@ module sar_sequencer_tb;
                             $sformatf("sampling instants %0d ps apart", $time - sampling_ps));
             conv_active      = 1'b1;
             conv_whole       = 1'b0;
+            for (int k = 0; k <= 10; k++) capture_ticks[k] = 0;
             conv_edges       = 0;
             conv_decisions   = 0;
             decision_pending = -1;
@@ -351,7 +369,7 @@ module sar_sequencer_tb;
         end
         ref_hold    = 1'b0;
         ref_release = 0;
-        if (!rst_n) begin ref_mode = REF_SLEEP; ref_count = 0; end
+        if (!rst_n) begin ref_mode = REF_SLEEP; ref_count = 0; ref_cycle = 0; end
         #1;
         expect_true(hold_en === 1'b0 && rail_en === 1'b0,
                     "HOLD_EN or RAIL_EN high 1 ps after PD rose or RST_N fell");
@@ -364,8 +382,8 @@ module sar_sequencer_tb;
         conv_edges++;
         #1;
         if (conv_active) begin
-            expect_true(cmp_clk === (conv_edges >= 1 && conv_edges <= 11),
-                        $sformatf("CMP_CLK %b in cycle %0d of the conversion", cmp_clk, conv_edges + 3));
+            if (!counted(cmp_clk === (conv_edges >= 1 && conv_edges <= 11)))
+                fail($sformatf("CMP_CLK %b in cycle %0d of the conversion", cmp_clk, conv_edges + 3));
             if (conv_edges > 11) begin
                 fail("conversion did not reach decision 10");
                 conv_active = 1'b0;
@@ -411,8 +429,12 @@ module sar_sequencer_tb;
         end else begin
             expect_true((before_p ^ before_n) === 10'h3ff,
                         $sformatf("DAC state at decision 10 not one side a group: P %b N %b", before_p, before_n));
+            // a group counts half its weight for each side left on VREFR
             dac_code = q;
-            for (int k = 0; k < 10; k++) if (before_p[k]) dac_code += weight(k);
+            for (int k = 0; k < 10; k++) dac_code += units(k) * (int'(before_p[k]) + int'(!before_n[k]));
+            for (int k = 0; k <= 10; k++)
+                expect_true(capture_ticks[k] == 1,
+                            $sformatf("decision %0d clocked %0d times in the conversion", k, capture_ticks[k]));
             due_code       = override_valid ? override_code : ideal_code(sampled_vd);
             override_valid = 1'b0;
             expect_true(dac_p === 10'd0 && dac_n === 10'd0,
@@ -526,6 +548,166 @@ module sar_sequencer_tb;
     always @(wake_clk)   pulse_edge(4, wake_clk, "the wake-up clock");
 
     // =========================================================================
+    // Gated clocks of the falling-edge registers (review W2)
+    // =========================================================================
+    // The design clocks decision k's pair at the falling edge of cycle 4 + k,
+    // again at that of cycle 0 to clear it once DOUT has taken the code, and
+    // in the last park cycle; decision 10 at the falling edge of cycle 14;
+    // the plate driver at those of cycles 14 and 1; the park and restore
+    // register at every falling edge of park and wake-up; the park counter
+    // at every rising edge that ends a park cycle. Nothing else.
+    localparam int GATED = 13;
+
+    wire [GATED-1:0] gated_clocks = {dut.sequencer.plate_clk, dut.sequencer.drive_clk,
+                                     dut.sequencer.end_clk, dut.sequencer.decision_clk};
+    wire             park_clk     = dut.sequencer.park_clk;
+
+    logic [GATED-1:0] gated_before;
+    logic [GATED-1:0] gated_ticked = '0;
+    longint           fall_ps      = -1;
+
+    function automatic string gated_name(input int index);
+        case (index)
+            10:      gated_name = "decision 10";
+            11:      gated_name = "plate driver";
+            12:      gated_name = "park and restore";
+            default: gated_name = $sformatf("decision %0d", index);
+        endcase
+    endfunction
+
+    longint           rise_ps      = -1;
+
+    always @(negedge clk) fall_ps = $time;
+    always @(posedge clk) rise_ps = $time;
+
+    always @(posedge park_clk) if (checking) park_ticked = 1'b1;
+
+    always @(gated_clocks) begin
+        for (int i = 0; i < GATED; i++)
+            if (checking && gated_before[i] === 1'b0 && gated_clocks[i] === 1'b1) begin
+                if (!counted($time == fall_ps)) fail($sformatf("%s clock rose away from a falling edge", gated_name(i)));
+                gated_ticked[i] = 1'b1;
+                if (conv_active && i <= 10) capture_ticks[i]++;
+            end
+        gated_before = gated_clocks;
+    end
+
+    always @(negedge clk) if (checking) begin : falling_ticks
+        logic [GATED-1:0] due;
+        bit               running;
+        bit               park_last;
+
+        running   = (ref_mode == REF_RUN);
+        park_last = (ref_mode == REF_PARK && ref_count == PARK_LAST);
+        for (int k = 0; k < 10; k++)
+            due[k] = park_last || (running && (ref_cycle == 4 + k || ref_cycle == 0));
+        due[10] = running && ref_cycle == CONVERSION - 1;
+        due[11] = running && (ref_cycle == CONVERSION - 1 || ref_cycle == 1);
+        due[12] = (ref_mode == REF_PARK || ref_mode == REF_WAKE);
+        if (!rst_n) due = '0;
+        #2;
+        if (!counted(gated_ticked == due, GATED))
+            for (int i = 0; i < GATED; i++)
+                if (gated_ticked[i] != due[i])
+                    fail($sformatf("%s clock %s at the falling edge of %s cycle %0d", gated_name(i),
+                                   gated_ticked[i] ? "ticked" : "idle", ref_mode.name(),
+                                   running ? ref_cycle : ref_count));
+        gated_ticked = '0;
+    end
+
+    // =========================================================================
+    // DAC outputs (review W5)
+    // =========================================================================
+    // No DAC bit holds a level for less than a cycle, and no group has both
+    // sides low in RUN. A zero-delay simulation cannot show the runt that
+    // skew between two registers of one edge cuts, so each edge's register
+    // changes also go through every order into the output's gate, (lower and
+    // drive) or plate: the output may change at most once in any order.
+    function automatic bit dac_gate(input logic [2:0] inputs);
+        dac_gate = (inputs[0] & inputs[1]) | inputs[2];
+    endfunction
+
+    // input changed at each step of order o, one of the six orders of three
+    function automatic int order_step(input int o, input int step);
+        int first;
+        first      = o / 2;
+        order_step = (step == 0) ? first : (first + 1 + ((o % 2) ^ (step - 1))) % 3;
+    endfunction
+
+    function automatic bit dac_hazard(input logic [2:0] inputs_before, input logic [2:0] inputs_after);
+        logic [2:0] state;
+        int         changes;
+        dac_hazard = 1'b0;
+        for (int o = 0; o < 6; o++) begin
+            state   = inputs_before;
+            changes = 0;
+            for (int step = 0; step < 3; step++) begin
+                bit level;
+                level                     = dac_gate(state);
+                state[order_step(o, step)] = inputs_after[order_step(o, step)];
+                if (dac_gate(state) != level) changes++;
+            end
+            if (changes > 1) dac_hazard = 1'b1;
+        end
+    endfunction
+
+    always @(negedge clk) if (checking && rst_n === 1'b1) begin : dac_edge
+        logic [9:0] lower_p;
+        logic [9:0] lower_n;
+        logic [9:0] plate;
+        logic [9:0] drive;
+        logic [9:0] both_ways_p;
+        logic [9:0] both_ways_n;
+        lower_p = dut.sequencer.lower_p;
+        lower_n = dut.sequencer.lower_n;
+        plate   = dut.sequencer.plate;
+        drive   = {10{dut.sequencer.drive}};
+        #1;
+        if (!counted(dac_p === ((dut.sequencer.lower_p & {10{dut.sequencer.drive}}) | dut.sequencer.plate)
+                     && dac_n === ((dut.sequencer.lower_n & {10{dut.sequencer.drive}}) | dut.sequencer.plate)))
+            fail($sformatf("DAC outputs P %b N %b are not the bench's gates of their registers", dac_p, dac_n));
+
+        // groups whose gate sees one input rise and another fall
+        both_ways_p = ((~lower_p & dut.sequencer.lower_p) | (~drive & {10{dut.sequencer.drive}}) | (~plate & dut.sequencer.plate))
+                    & ((lower_p & ~dut.sequencer.lower_p) | (drive & ~{10{dut.sequencer.drive}}) | (plate & ~dut.sequencer.plate));
+        both_ways_n = ((~lower_n & dut.sequencer.lower_n) | (~drive & {10{dut.sequencer.drive}}) | (~plate & dut.sequencer.plate))
+                    & ((lower_n & ~dut.sequencer.lower_n) | (drive & ~{10{dut.sequencer.drive}}) | (plate & ~dut.sequencer.plate));
+        checks += 20;
+        for (int k = 0; k < 10; k++) begin
+            if (both_ways_p[k] && dac_hazard({plate[k], drive[k], lower_p[k]},
+                                             {dut.sequencer.plate[k], dut.sequencer.drive, dut.sequencer.lower_p[k]}))
+                fail($sformatf("DAC_P[%0d] can glitch: its gate's inputs move both ways at one edge", k));
+            if (both_ways_n[k] && dac_hazard({plate[k], drive[k], lower_n[k]},
+                                             {dut.sequencer.plate[k], dut.sequencer.drive, dut.sequencer.lower_n[k]}))
+                fail($sformatf("DAC_N[%0d] can glitch: its gate's inputs move both ways at one edge", k));
+        end
+    end
+
+    logic [19:0] dac_before;
+    longint      dac_step_ps [20];
+
+    initial for (int i = 0; i < 20; i++) dac_step_ps[i] = -64'd1_000_000;
+
+    always @(dac_p or dac_n) begin : dac_pulse
+        logic [19:0] level;
+        level = {dac_n, dac_p};
+        for (int i = 0; i < 20; i++) begin
+            if (checking && !$isunknown(level[i]) && !$isunknown(dac_before[i]) && level[i] !== dac_before[i]
+                && !counted($time - dac_step_ps[i] >= PERIOD))
+                fail($sformatf("runt on DAC_%s[%0d]: %0d ps at %b", i < 10 ? "P" : "N", i % 10,
+                               $time - dac_step_ps[i], !level[i]));
+            if (level[i] !== dac_before[i]) dac_step_ps[i] = $time;
+        end
+        dac_before = level;
+    end
+
+    always @(dac_p or dac_n) if (checking) begin
+        #1;
+        if (ref_mode == REF_RUN && rst_n === 1'b1 && !counted((dac_p & dac_n) === 10'd0))
+            fail($sformatf("both sides of a group low in RUN: P %b N %b", dac_p, dac_n));
+    end
+
+    // =========================================================================
     // Case helpers
     // =========================================================================
     // Waits for the next DONE; a DONE missing after the limit is a failure.
@@ -561,6 +743,20 @@ module sar_sequencer_tb;
         #1000;
         pd = 1'b0;
     endtask
+
+    // the gate sweep's offsets from a rising edge: either side of both edges
+    function automatic int sweep_offset(input int index);
+        case (index)
+            0:       sweep_offset = 40;
+            1:       sweep_offset = 400;
+            2:       sweep_offset = HALF - 400;
+            3:       sweep_offset = HALF - 40;
+            4:       sweep_offset = HALF + 40;
+            5:       sweep_offset = HALF + 400;
+            6:       sweep_offset = PERIOD - 400;
+            default: sweep_offset = PERIOD - 40;
+        endcase
+    endfunction
 
     task automatic run_forced(input real x, input int decision, input bit value, input int expected);
         wait_done(CONVERSION + 2);
@@ -855,6 +1051,102 @@ module sar_sequencer_tb;
             expect_true(done_count - done_before == expected,
                         $sformatf("%0d DONE with PD %0d ps from the edge ending cycle 14", done_count - done_before, offset));
             recover();
+        end
+        end_case();
+
+        // ---------------------------------------------------------------------
+        // Code from the DAC state, late Q included (review V8)
+        // ---------------------------------------------------------------------
+        // A late Q can leave a group low on both sides or on neither, which
+        // the simulation cannot make. In sleep, where the park register holds
+        // every plate low, the decision pairs are written with every mix of
+        // P low, N low and such a split, both and neither in turn; the code
+        // that DOUT takes must count half a group's weight for each side
+        // left on VREFR, and equal the sum of the P side's weights otherwise.
+        begin_case("code_from_dac");
+        wait_done(CONVERSION + 2);
+        at_time(done_rise_ps + 2 * PERIOD + 1000);
+        pd = 1'b1;
+        edges(PARK_LAST + SYNC_EDGES + 4);
+        for (int state = 0; state < 59049; state++) begin
+            int         digits;
+            int         expected_code;
+            int         plain_code;
+            bit         split;
+            logic [9:0] lower_p;
+            logic [9:0] lower_n;
+            digits        = state;
+            expected_code = 0;
+            plain_code    = 0;
+            split         = 1'b0;
+            for (int k = 0; k < 10; k++) begin
+                case (digits % 3)
+                    0:       begin lower_p[k] = 1'b0; lower_n[k] = 1'b1; end
+                    1:       begin lower_p[k] = 1'b1; lower_n[k] = 1'b0; end
+                    default: begin lower_p[k] = state[0]; lower_n[k] = state[0]; split = 1'b1; end
+                endcase
+                digits        = digits / 3;
+                expected_code += units(k) * (int'(lower_p[k]) + int'(!lower_n[k]));
+                plain_code    += lower_p[k] ? weight(k) : 0;
+            end
+            dut.sequencer.lower_p = lower_p;
+            dut.sequencer.lower_n = lower_n;
+            #1;
+            expect_true(dac_p === 10'h3ff && dac_n === 10'h3ff, "a plate left park while the pairs were written");
+            if (!counted(int'(dut.sequencer.decided_sum + dut.sequencer.split_sum) == expected_code))
+                fail($sformatf("code %0d from P %b N %b, DAC state %0d",
+                               dut.sequencer.decided_sum + dut.sequencer.split_sum, lower_p, lower_n, expected_code));
+            if (!split && !counted(expected_code == plain_code))
+                fail($sformatf("DAC-state code %0d differs from the P side's %0d", expected_code, plain_code));
+        end
+        dut.sequencer.lower_p = '0;
+        dut.sequencer.lower_n = '0;
+        #1000;
+        pd = 1'b0;
+        recover();
+        end_case();
+
+        // ---------------------------------------------------------------------
+        // PD edges next to every clock gate's enable change (review W2)
+        // ---------------------------------------------------------------------
+        // The enables change after rising edges and the falling-edge gates
+        // close at falling edges. PD rises, or a 1.2 ns PD pulse ends, 40 and
+        // 400 ps either side of both edges of every cycle of a conversion and
+        // of wake-up; the clock, DAC and code checks above run throughout.
+        begin_case("pd_gate_sweep");
+        for (int waking = 0; waking < 2; waking++) begin
+            for (int cycle = waking; cycle < (waking ? WAKE_LAST + SYNC_EDGES + 5 : CONVERSION); cycle++) begin
+                for (int index = 0; index < 16; index++) begin
+                    longint edge_ps;
+                    bit     short_pulse;
+                    short_pulse = index[0];
+                    wait_done(CONVERSION + 2);
+                    if (waking) begin
+                        at_time(done_rise_ps + 2 * PERIOD + 1000);
+                        pd_held(15);
+                        start_ps = rise_ps;
+                    end else begin
+                        start_ps = done_rise_ps;
+                    end
+                    edge_ps = start_ps + cycle * PERIOD + sweep_offset(index / 2) - (short_pulse ? GLITCH : 0);
+                    if (edge_ps <= $time) edge_ps += CONVERSION * PERIOD;
+                    at_time(edge_ps);
+                    expected = (!waking && $time - done_rise_ps > (CONVERSION - 1) * PERIOD + HALF) ? 1 : 0;
+                    done_before = done_count;
+                    if (short_pulse) begin
+                        pd_pulse(GLITCH);
+                        edges(2);
+                        #1000;
+                    end else begin
+                        pd_held(12);
+                    end
+                    expect_true(done_count - done_before == expected,
+                                $sformatf("%0d DONE after PD %s in %s cycle %0d, %0d ps after its rising edge",
+                                          done_count - done_before, short_pulse ? "fell" : "rose",
+                                          waking ? "wake-up" : "conversion", cycle, sweep_offset(index / 2)));
+                    recover();
+                end
+            end
         end
         end_case();
 
