@@ -276,9 +276,10 @@ module sar_sequencer #(
     // ---------------------------------------------------------------------------
     // Falling-edge clock gates
     // ---------------------------------------------------------------------------
-    // The gates below run on the inverted CLK, so each latch takes its enable
-    // in the high half and the gated clock rises at the falling edge. Every
-    // enable is made of rising-edge registers alone, never of PD.
+    // Each falling-edge register takes the inverted CLK through a plain AND.
+    // Every enable is made of rising-edge registers alone, never of PD, so it
+    // changes only while the inverted CLK is low and needs no latch; the
+    // flow's clock-gating check times it at both edges.
     logic clk_fall;
     logic park_last;
 
@@ -289,47 +290,62 @@ module sar_sequencer #(
     // Decisions
     // ---------------------------------------------------------------------------
     // Decision k is captured once, at the falling edge of cycle 4 + k, by the
-    // pair lower_p[k] and lower_n[k] on one gated clock: Q lowers the P side,
-    // its inverse the N side. The same clock clears the pair at the falling
-    // edge of cycle 0, after DOUT has taken the code, and in the last cycle of
-    // park, which clears a conversion that PD aborted. With the synchronised
-    // PD high a decision captures neither side.
-    logic       capture;
+    // pair lower_p[k] and lower_n[k]: Q straight into the P side, one inverter
+    // into the N side, no other logic in the comparator's window. A PD that
+    // rises in the high half of a decision cycle lets that decision through,
+    // one more step of the aborted conversion with SAMPLE still low.
+    logic [9:0] decision_enable;
+    logic [9:0] decision_clk;
     logic [9:0] lower_p;
     logic [9:0] lower_n;
-    logic [9:0] decision_clk;
+    logic       comp_q_n;
+    logic       pairs_kept;
 
-    assign capture = running && !pd_held && cycle != 4'd0;
+    assign comp_q_n = ~comp_q;
 
     for (genvar k = 0; k < 10; k++) begin : decision_slice
-        sar_clock_gate decision_gate (
-            .clk       (clk_fall),
-            .rst_n     (rst_n),
-            .enable    (park_last || (running && (cycle == 4'(k + 4) || cycle == 4'd0))),
-            .gated_clk (decision_clk[k])
-        );
+        assign decision_enable[k] = running && cycle == 4'(k + 4);
+        assign decision_clk[k]    = clk_fall & decision_enable[k];
 
-        always_ff @(posedge decision_clk[k] or negedge rst_n) begin
-            if (!rst_n) begin
+        always_ff @(posedge decision_clk[k] or negedge pairs_kept) begin
+            if (!pairs_kept) begin
                 lower_p[k] <= 1'b0;
                 lower_n[k] <= 1'b0;
             end else begin
-                lower_p[k] <= capture && comp_q;
-                lower_n[k] <= capture && !comp_q;
+                lower_p[k] <= comp_q;
+                lower_n[k] <= comp_q_n;
             end
         end
     end
 
+    // The pairs clear through their reset pins while pairs_kept is low: from
+    // the falling edge of cycle 14, which returns the plates half a cycle
+    // before SAMPLE rises, to that of cycle 3, and from the last cycle of
+    // park, when every group is parked already, to the next conversion. With
+    // the synchronised PD high at cycle 14 the pairs stay, so the plates of
+    // an aborted conversion stay down for park and never draw on VREFR with
+    // RAIL_EN low. RST_N clears the register, so each reset pin sees one
+    // register output and no logic. It moves at falling edges of CLK, as the
+    // pairs' clocks do, so the flow times its recovery and removal at each
+    // pair's reset pin as a check between registers of one clock.
+    logic keep_enable;
+    logic keep_clk;
+
+    assign keep_enable = (running && (cycle == 4'd3 || cycle == LAST_CYCLE)) || park_last;
+    assign keep_clk    = clk_fall & keep_enable;
+
+    always_ff @(posedge keep_clk or negedge rst_n) begin
+        if (!rst_n) pairs_kept <= 1'b0;
+        else        pairs_kept <= running && (cycle == 4'd3 || pd_held);
+    end
+
     // Decision 10 has no group and one register.
+    logic end_enable;
     logic end_clk;
     logic last_decision;
 
-    sar_clock_gate end_gate (
-        .clk       (clk_fall),
-        .rst_n     (rst_n),
-        .enable    (running && cycle == LAST_CYCLE),
-        .gated_clk (end_clk)
-    );
+    assign end_enable = running && cycle == LAST_CYCLE;
+    assign end_clk    = clk_fall & end_enable;
 
     always_ff @(posedge end_clk or negedge rst_n) begin
         if (!rst_n) last_decision <= 1'b0;
@@ -339,57 +355,35 @@ module sar_sequencer #(
     // ---------------------------------------------------------------------------
     // Bottom-plate drivers
     // ---------------------------------------------------------------------------
-    // The decided groups drive the plates while drive is high. It falls at the
-    // falling edge of cycle 14, which returns the plates half a cycle before
-    // SAMPLE rises, and rises at the falling edge of cycle 1, after the pairs
-    // have cleared; with the synchronised PD high it stays, so the plates of
-    // an aborted conversion stay down for park.
-    logic drive_clk;
-    logic drive;
-
-    sar_clock_gate drive_gate (
-        .clk       (clk_fall),
-        .rst_n     (rst_n),
-        .enable    (running && (cycle == LAST_CYCLE || cycle == 4'd1)),
-        .gated_clk (drive_clk)
-    );
-
-    always_ff @(posedge drive_clk or negedge rst_n) begin
-        if (!rst_n) drive <= 1'b1;
-        else        drive <= pd_held || cycle != LAST_CYCLE;
-    end
-
     // Park and restore steps, one register for both sides, clocked in park
-    // and wake-up alone. Park only adds groups, and the decision pairs clear
-    // in its last cycle, when every group is parked here already.
+    // and wake-up alone. It holds the groups that are back on VREFR, so that
+    // its reset value, every plate on VSS, needs no inverter after it; in RUN
+    // every group is restored and the pairs alone drive the plates.
+    logic       plate_enable;
     logic       plate_clk;
-    logic [9:0] plate;
+    logic [9:0] restored;
 
-    sar_clock_gate plate_gate (
-        .clk       (clk_fall),
-        .rst_n     (rst_n),
-        .enable    (mode == PARK || mode == WAKE),
-        .gated_clk (plate_clk)
-    );
+    assign plate_enable = (mode == PARK || mode == WAKE);
+    assign plate_clk    = clk_fall & plate_enable;
 
     always_ff @(posedge plate_clk or negedge rst_n) begin
-        if (!rst_n)             plate <= '1;
-        else if (mode == PARK)  plate <= plate | park_mask;
-        else if (!pd_held)      plate <= restore_mask;
+        if (!rst_n)             restored <= '0;
+        else if (mode == PARK)  restored <= restored & ~park_mask;
+        else if (!pd_held)      restored <= ~restore_mask;
     end
 
-    // No edge moves two inputs of a DAC output in opposite directions: the
-    // pairs change only with drive low or at a decision, drive only with the
-    // pairs steady, and the plate register only outside a conversion.
-    assign dac_p = (lower_p & {10{drive}}) | plate;
-    assign dac_n = (lower_n & {10{drive}}) | plate;
+    // No edge moves both inputs of a DAC output in opposite directions: the
+    // pairs are written only in RUN, with every group restored, and cleared
+    // in RUN or in the last park cycle, with every group parked.
+    assign dac_p = lower_p | ~restored;
+    assign dac_n = lower_n | ~restored;
 
     // ---------------------------------------------------------------------------
     // Code
     // ---------------------------------------------------------------------------
     // The code follows the DAC: a group counts half its weight for each side
     // that it left on VREFR, so a late Q that lowered both sides or neither
-    // counts what the CDAC did. The pairs hold until DOUT has taken it.
+    // counts what the CDAC did.
     logic [9:0] decided_sum;
     logic [9:0] split_sum;
 
@@ -402,13 +396,25 @@ module sar_sequencer #(
         end
     end
 
+    // The pairs clear at the falling edge of cycle 14, so their sum is taken
+    // half a cycle before, at the rising edge that ends decision 9's clock
+    // pulse.
+    logic [9:0] code;
+
+    always_ff @(negedge decision_clk[9] or negedge rst_n) begin
+        if (!rst_n) code <= '0;
+        else        code <= decided_sum + split_sum;
+    end
+
     // ---------------------------------------------------------------------------
     // Output register
     // ---------------------------------------------------------------------------
     // A conversion is complete once decision 10 is captured. The flag is taken
-    // at that falling edge and not cleared by PD, so DONE and the output gate's
-    // enable never move next to a rising edge: PD before that edge aborts the
-    // conversion, PD after it lets the conversion finish with a whole DONE.
+    // at that falling edge and not cleared by PD, so DONE and the output
+    // clock's enable never move next to a rising edge: PD before that edge
+    // aborts the conversion, PD after it lets the conversion finish with a
+    // whole DONE. The enable changes only while CLK is low, so the output
+    // clock is a plain AND.
     logic complete;
     logic output_clk;
 
@@ -417,16 +423,11 @@ module sar_sequencer #(
         else        complete <= running && !pd_held && cycle == LAST_CYCLE;
     end
 
-    sar_clock_gate output_gate (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .enable    (complete),
-        .gated_clk (output_clk)
-    );
+    assign output_clk = clk & complete;
 
     always_ff @(posedge output_clk or negedge rst_n) begin
         if (!rst_n) dout <= '0;
-        else        dout <= decided_sum + split_sum + 10'(last_decision);
+        else        dout <= code + 10'(last_decision);
     end
 
     always_ff @(posedge clk or negedge rst_n) begin

@@ -308,6 +308,7 @@ module sar_sequencer_tb;
     int         conv_edges;
     int         conv_decisions;
     int         decision_pending = -1;
+    int         late_decision    = -1;
     real        sampled_vd;
     longint     sampling_ps   = 0;
     longint     decision_edge_ps = -1;
@@ -365,6 +366,7 @@ module sar_sequencer_tb;
         disturbed = 1'b1;
         if (conv_active) begin
             conv_active      = 1'b0;
+            late_decision    = (rst_n === 1'b1 && clk === 1'b1) ? decision_pending : -1;
             decision_pending = -1;
         end
         ref_hold    = 1'b0;
@@ -443,6 +445,28 @@ module sar_sequencer_tb;
             conv_whole  = 1'b1;
             done_due    = 1'b1;
         end
+    end
+
+    // A PD that rises after CMP_CLK lets that decision land at the falling
+    // edge, one side of its group as Q says; decision 10 moves no plate.
+    always @(negedge clk) if (checking && late_decision >= 0) begin : late_decision_edge
+        int         decision;
+        logic       q;
+        logic [9:0] before_p;
+        logic [9:0] before_n;
+        logic [9:0] step;
+
+        decision      = late_decision;
+        late_decision = -1;
+        q             = dut.comp_q;
+        before_p      = dac_p;
+        before_n      = dac_n;
+        if (decision < 10) decision_edge_ps = $time;
+        #1;
+        step = (decision < 10) ? 10'd1 << decision : 10'd0;
+        expect_true(dac_p === (q ? before_p | step : before_p) && dac_n === (q ? before_n : before_n | step),
+                    $sformatf("decision %0d (Q %b) after PD left P %b N %b from P %b N %b",
+                              decision, q, dac_p, dac_n, before_p, before_n));
     end
 
     // =========================================================================
@@ -550,15 +574,15 @@ module sar_sequencer_tb;
     // =========================================================================
     // Gated clocks of the falling-edge registers (review W2)
     // =========================================================================
-    // The design clocks decision k's pair at the falling edge of cycle 4 + k,
-    // again at that of cycle 0 to clear it once DOUT has taken the code, and
-    // in the last park cycle; decision 10 at the falling edge of cycle 14;
-    // the plate driver at those of cycles 14 and 1; the park and restore
-    // register at every falling edge of park and wake-up; the park counter
-    // at every rising edge that ends a park cycle. Nothing else.
+    // The design clocks decision k's pair at the falling edge of cycle 4 + k
+    // alone; decision 10 at the falling edge of cycle 14; the register that
+    // clears the pairs at those of cycles 3 and 14 and of the last park
+    // cycle; the park and restore register at every falling edge of park and
+    // wake-up; the park counter at every rising edge that ends a park cycle.
+    // Nothing else.
     localparam int GATED = 13;
 
-    wire [GATED-1:0] gated_clocks = {dut.sequencer.plate_clk, dut.sequencer.drive_clk,
+    wire [GATED-1:0] gated_clocks = {dut.sequencer.plate_clk, dut.sequencer.keep_clk,
                                      dut.sequencer.end_clk, dut.sequencer.decision_clk};
     wire             park_clk     = dut.sequencer.park_clk;
 
@@ -569,7 +593,7 @@ module sar_sequencer_tb;
     function automatic string gated_name(input int index);
         case (index)
             10:      gated_name = "decision 10";
-            11:      gated_name = "plate driver";
+            11:      gated_name = "pair clear";
             12:      gated_name = "park and restore";
             default: gated_name = $sformatf("decision %0d", index);
         endcase
@@ -600,9 +624,9 @@ module sar_sequencer_tb;
         running   = (ref_mode == REF_RUN);
         park_last = (ref_mode == REF_PARK && ref_count == PARK_LAST);
         for (int k = 0; k < 10; k++)
-            due[k] = park_last || (running && (ref_cycle == 4 + k || ref_cycle == 0));
+            due[k] = running && ref_cycle == 4 + k;
         due[10] = running && ref_cycle == CONVERSION - 1;
-        due[11] = running && (ref_cycle == CONVERSION - 1 || ref_cycle == 1);
+        due[11] = park_last || (running && (ref_cycle == CONVERSION - 1 || ref_cycle == 3));
         due[12] = (ref_mode == REF_PARK || ref_mode == REF_WAKE);
         if (!rst_n) due = '0;
         #2;
@@ -620,66 +644,32 @@ module sar_sequencer_tb;
     // =========================================================================
     // No DAC bit holds a level for less than a cycle, and no group has both
     // sides low in RUN. A zero-delay simulation cannot show the runt that
-    // skew between two registers of one edge cuts, so each edge's register
-    // changes also go through every order into the output's gate, (lower and
-    // drive) or plate: the output may change at most once in any order.
-    function automatic bit dac_gate(input logic [2:0] inputs);
-        dac_gate = (inputs[0] & inputs[1]) | inputs[2];
-    endfunction
-
-    // input changed at each step of order o, one of the six orders of three
-    function automatic int order_step(input int o, input int step);
-        int first;
-        first      = o / 2;
-        order_step = (step == 0) ? first : (first + 1 + ((o % 2) ^ (step - 1))) % 3;
-    endfunction
-
-    function automatic bit dac_hazard(input logic [2:0] inputs_before, input logic [2:0] inputs_after);
-        logic [2:0] state;
-        int         changes;
-        dac_hazard = 1'b0;
-        for (int o = 0; o < 6; o++) begin
-            state   = inputs_before;
-            changes = 0;
-            for (int step = 0; step < 3; step++) begin
-                bit level;
-                level                     = dac_gate(state);
-                state[order_step(o, step)] = inputs_after[order_step(o, step)];
-                if (dac_gate(state) != level) changes++;
-            end
-            if (changes > 1) dac_hazard = 1'b1;
-        end
-    endfunction
-
+    // skew between two registers of one edge cuts, so each output's gate,
+    // lower or parked, must not see its two inputs move in opposite
+    // directions at one edge.
     always @(negedge clk) if (checking && rst_n === 1'b1) begin : dac_edge
         logic [9:0] lower_p;
         logic [9:0] lower_n;
-        logic [9:0] plate;
-        logic [9:0] drive;
-        logic [9:0] both_ways_p;
-        logic [9:0] both_ways_n;
+        logic [9:0] parked;
+        logic [9:0] parked_after;
+        logic [9:0] opposite_p;
+        logic [9:0] opposite_n;
         lower_p = dut.sequencer.lower_p;
         lower_n = dut.sequencer.lower_n;
-        plate   = dut.sequencer.plate;
-        drive   = {10{dut.sequencer.drive}};
+        parked  = ~dut.sequencer.restored;
         #1;
-        if (!counted(dac_p === ((dut.sequencer.lower_p & {10{dut.sequencer.drive}}) | dut.sequencer.plate)
-                     && dac_n === ((dut.sequencer.lower_n & {10{dut.sequencer.drive}}) | dut.sequencer.plate)))
+        parked_after = ~dut.sequencer.restored;
+        if (!counted(dac_p === (dut.sequencer.lower_p | parked_after)
+                     && dac_n === (dut.sequencer.lower_n | parked_after)))
             fail($sformatf("DAC outputs P %b N %b are not the bench's gates of their registers", dac_p, dac_n));
 
-        // groups whose gate sees one input rise and another fall
-        both_ways_p = ((~lower_p & dut.sequencer.lower_p) | (~drive & {10{dut.sequencer.drive}}) | (~plate & dut.sequencer.plate))
-                    & ((lower_p & ~dut.sequencer.lower_p) | (drive & ~{10{dut.sequencer.drive}}) | (plate & ~dut.sequencer.plate));
-        both_ways_n = ((~lower_n & dut.sequencer.lower_n) | (~drive & {10{dut.sequencer.drive}}) | (~plate & dut.sequencer.plate))
-                    & ((lower_n & ~dut.sequencer.lower_n) | (drive & ~{10{dut.sequencer.drive}}) | (plate & ~dut.sequencer.plate));
+        // both inputs changed, from different levels
+        opposite_p = (lower_p ^ dut.sequencer.lower_p) & (parked ^ parked_after) & (lower_p ^ parked);
+        opposite_n = (lower_n ^ dut.sequencer.lower_n) & (parked ^ parked_after) & (lower_n ^ parked);
         checks += 20;
         for (int k = 0; k < 10; k++) begin
-            if (both_ways_p[k] && dac_hazard({plate[k], drive[k], lower_p[k]},
-                                             {dut.sequencer.plate[k], dut.sequencer.drive, dut.sequencer.lower_p[k]}))
-                fail($sformatf("DAC_P[%0d] can glitch: its gate's inputs move both ways at one edge", k));
-            if (both_ways_n[k] && dac_hazard({plate[k], drive[k], lower_n[k]},
-                                             {dut.sequencer.plate[k], dut.sequencer.drive, dut.sequencer.lower_n[k]}))
-                fail($sformatf("DAC_N[%0d] can glitch: its gate's inputs move both ways at one edge", k));
+            if (opposite_p[k]) fail($sformatf("DAC_P[%0d] can glitch: its gate's inputs move both ways at one edge", k));
+            if (opposite_n[k]) fail($sformatf("DAC_N[%0d] can glitch: its gate's inputs move both ways at one edge", k));
         end
     end
 
