@@ -279,7 +279,9 @@ module sar_sequencer #(
     // Each falling-edge register takes the inverted CLK through a plain AND.
     // Every enable is made of rising-edge registers alone, never of PD, so it
     // changes only while the inverted CLK is low and needs no latch; the
-    // flow's clock-gating check times it at both edges.
+    // flow's clock-gating check times it at both edges. Each enable is kept
+    // as a net of its own: without it synthesis shared terms between gated
+    // clocks and put three gates, each with its tree buffers, into a clock.
     logic clk_fall;
     logic park_last;
 
@@ -294,12 +296,12 @@ module sar_sequencer #(
     // into the N side, no other logic in the comparator's window. A PD that
     // rises in the high half of a decision cycle lets that decision through,
     // one more step of the aborted conversion with SAMPLE still low.
-    logic [9:0] decision_enable;
-    logic [9:0] decision_clk;
-    logic [9:0] lower_p;
-    logic [9:0] lower_n;
-    logic       comp_q_n;
-    logic       pairs_kept;
+    (* keep *) logic [9:0] decision_enable;
+    logic            [9:0] decision_clk;
+    logic            [9:0] lower_p;
+    logic            [9:0] lower_n;
+    logic                  comp_q_n;
+    logic                  pairs_kept;
 
     assign comp_q_n = ~comp_q;
 
@@ -328,8 +330,8 @@ module sar_sequencer #(
     // register output and no logic. It moves at falling edges of CLK, as the
     // pairs' clocks do, so the flow times its recovery and removal at each
     // pair's reset pin as a check between registers of one clock.
-    logic keep_enable;
-    logic keep_clk;
+    (* keep *) logic keep_enable;
+    logic            keep_clk;
 
     assign keep_enable = (running && (cycle == 4'd3 || cycle == LAST_CYCLE)) || park_last;
     assign keep_clk    = clk_fall & keep_enable;
@@ -340,9 +342,9 @@ module sar_sequencer #(
     end
 
     // Decision 10 has no group and one register.
-    logic end_enable;
-    logic end_clk;
-    logic last_decision;
+    (* keep *) logic end_enable;
+    logic            end_clk;
+    logic            last_decision;
 
     assign end_enable = running && cycle == LAST_CYCLE;
     assign end_clk    = clk_fall & end_enable;
@@ -359,9 +361,9 @@ module sar_sequencer #(
     // and wake-up alone. It holds the groups that are back on VREFR, so that
     // its reset value, every plate on VSS, needs no inverter after it; in RUN
     // every group is restored and the pairs alone drive the plates.
-    logic       plate_enable;
-    logic       plate_clk;
-    logic [9:0] restored;
+    (* keep *) logic plate_enable;
+    logic            plate_clk;
+    logic      [9:0] restored;
 
     assign plate_enable = (mode == PARK || mode == WAKE);
     assign plate_clk    = clk_fall & plate_enable;
@@ -383,27 +385,28 @@ module sar_sequencer #(
     // ---------------------------------------------------------------------------
     // The code follows the DAC: a group counts half its weight for each side
     // that it left on VREFR, so a late Q that lowered both sides or neither
-    // counts what the CDAC did.
-    logic [9:0] decided_sum;
-    logic [9:0] split_sum;
+    // counts what the CDAC did. It is written as one sum, not a chain of
+    // conditional additions, since it has only half a cycle after decision 9.
+    logic [9:0] dac_code;
 
     always_comb begin
-        decided_sum = '0;
-        split_sum   = '0;
-        for (int k = 0; k < 10; k++) begin
-            if (lower_p[k] && !lower_n[k]) decided_sum = decided_sum + weight(4'(k));
-            if (lower_p[k] == lower_n[k])  split_sum   = split_sum + (weight(4'(k)) >> 1);
-        end
+        dac_code = '0;
+        for (int k = 0; k < 10; k++)
+            dac_code = dac_code + (weight(4'(k)) >> 1) * (10'(lower_p[k]) + 10'(!lower_n[k]));
     end
 
     // The pairs clear at the falling edge of cycle 14, so their sum is taken
-    // half a cycle before, at the rising edge that ends decision 9's clock
-    // pulse.
+    // half a cycle before, at the rising edge that ends cycle 13. Decision
+    // 9's enable changes only while CLK is high, so the code clock is a
+    // plain OR.
+    logic       code_clk;
     logic [9:0] code;
 
-    always_ff @(negedge decision_clk[9] or negedge rst_n) begin
+    assign code_clk = clk | ~decision_enable[9];
+
+    always_ff @(posedge code_clk or negedge rst_n) begin
         if (!rst_n) code <= '0;
-        else        code <= decided_sum + split_sum;
+        else        code <= dac_code;
     end
 
     // ---------------------------------------------------------------------------

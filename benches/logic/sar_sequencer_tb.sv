@@ -1083,9 +1083,9 @@ module sar_sequencer_tb;
             dut.sequencer.lower_n = lower_n;
             #1;
             expect_true(dac_p === 10'h3ff && dac_n === 10'h3ff, "a plate left park while the pairs were written");
-            if (!counted(int'(dut.sequencer.decided_sum + dut.sequencer.split_sum) == expected_code))
+            if (!counted(int'(dut.sequencer.dac_code) == expected_code))
                 fail($sformatf("code %0d from P %b N %b, DAC state %0d",
-                               dut.sequencer.decided_sum + dut.sequencer.split_sum, lower_p, lower_n, expected_code));
+                               dut.sequencer.dac_code, lower_p, lower_n, expected_code));
             if (!split && !counted(expected_code == plain_code))
                 fail($sformatf("DAC-state code %0d differs from the P side's %0d", expected_code, plain_code));
         end
