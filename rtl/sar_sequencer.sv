@@ -95,6 +95,8 @@ module sar_sequencer #(
 
     localparam int WAKE_BITS = $clog2(WAKE_END + 1);
 
+    // two registers: a one-hot recoding would clock two more every cycle
+    (* fsm_encoding = "none" *)
     mode_t                mode;
     logic [2:0]           park_count;
     logic [WAKE_BITS-1:0] wake_count;
@@ -116,10 +118,20 @@ module sar_sequencer #(
         end
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)              park_count <= '0;
-        else if (mode != PARK)   park_count <= '0;
-        else                     park_count <= park_count + 3'd1;
+    // Only park counts: the counter wraps to zero at its last step, where the
+    // mode leaves park, so its gate may close with the mode.
+    logic park_clk;
+
+    sar_clock_gate park_gate (
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .enable    (mode == PARK),
+        .gated_clk (park_clk)
+    );
+
+    always_ff @(posedge park_clk or negedge rst_n) begin
+        if (!rst_n) park_count <= '0;
+        else        park_count <= park_count + 3'd1;
     end
 
     // ---------------------------------------------------------------------------
@@ -144,14 +156,16 @@ module sar_sequencer #(
     // Reference switches
     // ---------------------------------------------------------------------------
     // Both stay open while the synchroniser holds PD, so a PD pulse shorter
-    // than a cycle cannot close them while the mode is still RUN.
-    always_ff @(posedge clk or posedge pd_async) begin
+    // than a cycle cannot close them while the mode is still RUN. They close
+    // at a wake-up clock edge and stay closed through RUN, so they need no
+    // clock after wake-up; PD and RST_N open them at once.
+    always_ff @(posedge wake_clk or posedge pd_async) begin
         if (pd_async) begin
             hold_en <= 1'b0;
             rail_en <= 1'b0;
         end else begin
-            hold_en <= !pd_held && (running || (mode == WAKE && wake_count >= WAKE_BITS'(PIN_WAIT)));
-            rail_en <= !pd_held && (running || (mode == WAKE && wake_count >= WAKE_BITS'(PIN_WAIT)));
+            hold_en <= !pd_held && wake_count >= WAKE_BITS'(PIN_WAIT);
+            rail_en <= !pd_held && wake_count >= WAKE_BITS'(PIN_WAIT);
         end
     end
 
@@ -260,91 +274,150 @@ module sar_sequencer #(
     end
 
     // ---------------------------------------------------------------------------
+    // Falling-edge clock gates
+    // ---------------------------------------------------------------------------
+    // Each falling-edge register takes the inverted CLK through a plain AND.
+    // Every enable is made of rising-edge registers alone, never of PD, so it
+    // changes only while the inverted CLK is low and needs no latch; the
+    // flow's clock-gating check times it at both edges. Each enable is kept
+    // as a net of its own: without it synthesis shared terms between gated
+    // clocks and put three gates, each with its tree buffers, into a clock.
+    logic clk_fall;
+    logic park_last;
+
+    assign clk_fall  = ~clk;
+    assign park_last = (mode == PARK) && (park_count == 3'(PARK_END));
+
+    // ---------------------------------------------------------------------------
     // Decisions
     // ---------------------------------------------------------------------------
-    // Decision k is captured at the falling edge of cycle 4 + k in
-    // decision_bits, the one register that samples Q; both DAC sides and the
-    // code derive from it, so a late Q cannot set them apart.
-    logic [3:0]  decision;
-    logic [10:0] decision_bits;
+    // Decision k is captured once, at the falling edge of cycle 4 + k, by the
+    // pair lower_p[k] and lower_n[k]: Q straight into the P side, one inverter
+    // into the N side, no other logic in the comparator's window. A PD that
+    // rises in the high half of a decision cycle lets that decision through,
+    // one more step of the aborted conversion with SAMPLE still low.
+    (* keep *) logic [9:0] decision_enable;
+    logic            [9:0] decision_clk;
+    logic            [9:0] lower_p;
+    logic            [9:0] lower_n;
+    logic                  comp_q_n;
+    logic                  pairs_kept;
 
-    assign decision = cycle - 4'd4;
+    assign comp_q_n = ~comp_q;
 
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n)                        decision_bits <= '0;
-        else if (running && cycle >= 4'd4) decision_bits[decision] <= comp_q;
+    for (genvar k = 0; k < 10; k++) begin : decision_slice
+        assign decision_enable[k] = running && cycle == 4'(k + 4);
+        assign decision_clk[k]    = clk_fall & decision_enable[k];
+
+        always_ff @(posedge decision_clk[k] or negedge pairs_kept) begin
+            if (!pairs_kept) begin
+                lower_p[k] <= 1'b0;
+                lower_n[k] <= 1'b0;
+            end else begin
+                lower_p[k] <= comp_q;
+                lower_n[k] <= comp_q_n;
+            end
+        end
+    end
+
+    // The pairs clear through their reset pins while pairs_kept is low: from
+    // the falling edge of cycle 14, which returns the plates half a cycle
+    // before SAMPLE rises, to that of cycle 3, and from the last cycle of
+    // park, when every group is parked already, to the next conversion. With
+    // the synchronised PD high at cycle 14 the pairs stay, so the plates of
+    // an aborted conversion stay down for park and never draw on VREFR with
+    // RAIL_EN low. RST_N clears the register, so each reset pin sees one
+    // register output and no logic. It moves at falling edges of CLK, as the
+    // pairs' clocks do, so the flow times its recovery and removal at each
+    // pair's reset pin as a check between registers of one clock.
+    (* keep *) logic keep_enable;
+    logic            keep_clk;
+
+    assign keep_enable = (running && (cycle == 4'd3 || cycle == LAST_CYCLE)) || park_last;
+    assign keep_clk    = clk_fall & keep_enable;
+
+    always_ff @(posedge keep_clk or negedge rst_n) begin
+        if (!rst_n) pairs_kept <= 1'b0;
+        else        pairs_kept <= running && (cycle == 4'd3 || pd_held);
+    end
+
+    // Decision 10 has no group and one register.
+    (* keep *) logic end_enable;
+    logic            end_clk;
+    logic            last_decision;
+
+    assign end_enable = running && cycle == LAST_CYCLE;
+    assign end_clk    = clk_fall & end_enable;
+
+    always_ff @(posedge end_clk or negedge rst_n) begin
+        if (!rst_n) last_decision <= 1'b0;
+        else        last_decision <= comp_q;
     end
 
     // ---------------------------------------------------------------------------
     // Bottom-plate drivers
     // ---------------------------------------------------------------------------
-    // A decided group goes low on the side that its decision names; groups
-    // forced low by park, sleep and restore are held in plate_p and plate_n.
-    // The plates return to VREFR at the falling edge of cycle 14, half a cycle
-    // before SAMPLE rises.
-    logic [9:0] decided;
-    logic [9:0] plate_p;
-    logic [9:0] plate_n;
+    // Park and restore steps, one register for both sides, clocked in park
+    // and wake-up alone. It holds the groups that are back on VREFR, so that
+    // its reset value, every plate on VSS, needs no inverter after it; in RUN
+    // every group is restored and the pairs alone drive the plates.
+    (* keep *) logic plate_enable;
+    logic            plate_clk;
+    logic      [9:0] restored;
 
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            plate_p <= '1;
-            plate_n <= '1;
-            decided <= '0;
-        end else begin
-            case (mode)
-                PARK: begin
-                    plate_p <= dac_p | park_mask;
-                    plate_n <= dac_n | park_mask;
-                end
-                SLEEP: begin
-                    plate_p <= '1;
-                    plate_n <= '1;
-                    decided <= '0;
-                end
-                WAKE: begin
-                    if (!pd_held) begin
-                        plate_p <= restore_mask;
-                        plate_n <= restore_mask;
-                    end
-                    decided <= '0;
-                end
-                default: begin
-                    if (!pd_held && cycle == LAST_CYCLE) begin
-                        plate_p <= '0;
-                        plate_n <= '0;
-                        decided <= '0;
-                    end else if (!pd_held && cycle >= 4'd4) begin
-                        decided[decision] <= 1'b1;
-                    end
-                end
-            endcase
-        end
+    assign plate_enable = (mode == PARK || mode == WAKE);
+    assign plate_clk    = clk_fall & plate_enable;
+
+    always_ff @(posedge plate_clk or negedge rst_n) begin
+        if (!rst_n)             restored <= '0;
+        else if (mode == PARK)  restored <= restored & ~park_mask;
+        else if (!pd_held)      restored <= ~restore_mask;
     end
 
-    // When Q is 1 the N side can show a runt as wide as the skew between
-    // decided and decision_bits, both launched by the same falling edge.
-    assign dac_p = plate_p | (decided & decision_bits[9:0]);
-    assign dac_n = plate_n | (decided & ~decision_bits[9:0]);
+    // No edge moves both inputs of a DAC output in opposite directions: the
+    // pairs are written only in RUN, with every group restored, and cleared
+    // in RUN or in the last park cycle, with every group parked.
+    assign dac_p = lower_p | ~restored;
+    assign dac_n = lower_n | ~restored;
 
     // ---------------------------------------------------------------------------
     // Code
     // ---------------------------------------------------------------------------
-    logic [9:0] code;
+    // The code follows the DAC: a group counts half its weight for each side
+    // that it left on VREFR, so a late Q that lowered both sides or neither
+    // counts what the CDAC did. It is written as one sum, not a chain of
+    // conditional additions, since it has only half a cycle after decision 9.
+    logic [9:0] dac_code;
 
     always_comb begin
-        code = '0;
-        for (int k = 0; k <= 10; k++)
-            if (decision_bits[k]) code = code + weight(4'(k));
+        dac_code = '0;
+        for (int k = 0; k < 10; k++)
+            dac_code = dac_code + (weight(4'(k)) >> 1) * (10'(lower_p[k]) + 10'(!lower_n[k]));
+    end
+
+    // The pairs clear at the falling edge of cycle 14, so their sum is taken
+    // half a cycle before, at the rising edge that ends cycle 13. Decision
+    // 9's enable changes only while CLK is high, so the code clock is a
+    // plain OR.
+    logic       code_clk;
+    logic [9:0] code;
+
+    assign code_clk = clk | ~decision_enable[9];
+
+    always_ff @(posedge code_clk or negedge rst_n) begin
+        if (!rst_n) code <= '0;
+        else        code <= dac_code;
     end
 
     // ---------------------------------------------------------------------------
     // Output register
     // ---------------------------------------------------------------------------
     // A conversion is complete once decision 10 is captured. The flag is taken
-    // at that falling edge and not cleared by PD, so DONE and the output gate's
-    // enable never move next to a rising edge: PD before that edge aborts the
-    // conversion, PD after it lets the conversion finish with a whole DONE.
+    // at that falling edge and not cleared by PD, so DONE and the output
+    // clock's enable never move next to a rising edge: PD before that edge
+    // aborts the conversion, PD after it lets the conversion finish with a
+    // whole DONE. The enable changes only while CLK is low, so the output
+    // clock is a plain AND.
     logic complete;
     logic output_clk;
 
@@ -353,16 +426,11 @@ module sar_sequencer #(
         else        complete <= running && !pd_held && cycle == LAST_CYCLE;
     end
 
-    sar_clock_gate output_gate (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .enable    (complete),
-        .gated_clk (output_clk)
-    );
+    assign output_clk = clk & complete;
 
     always_ff @(posedge output_clk or negedge rst_n) begin
         if (!rst_n) dout <= '0;
-        else        dout <= code;
+        else        dout <= code + 10'(last_decision);
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
