@@ -27,6 +27,7 @@ export ABC_CLOCK_PERIOD_IN_PS = 6667
 export DIE_AREA      = 0 0 155 155
 export CORE_AREA     = 20 20 135 135
 export MAKE_TRACKS   = $(SEQUENCER_FLOW)make_tracks.tcl
+export IO_CONSTRAINTS = $(SEQUENCER_FLOW)io_pins.tcl
 export FASTROUTE_TCL = $(SEQUENCER_FLOW)fastroute.tcl
 
 # The outputs drive kit buffers in the macro, and a port buffer costs

@@ -57,14 +57,18 @@ RESULTS=$results REPORT=$own/route \
     run_openroad "$own/route_checks.log" "$root/flow/route_checks.tcl"
 
 # -----------------------------------------------------------------------------
-# Slack at each library corner, one corner loaded
+# Slack, windows and routed delays at each library corner, one corner loaded
 # -----------------------------------------------------------------------------
-for corner in slow fast; do
+# Slack and windows at the slow and fast corners with 5 % derate; the
+# typical corner, without derate, gives the whole-circuit benches' delays alone.
+for corner in slow fast typ; do
     case $corner in
-        slow) lib=$platform/lib/sg13g2_stdcell_slow_1p08V_125C.lib ;;
-        fast) lib=$platform/lib/sg13g2_stdcell_fast_1p32V_m40C.lib ;;
+        slow) lib=$platform/lib/sg13g2_stdcell_slow_1p08V_125C.lib derate=0.05 figures=all ;;
+        fast) lib=$platform/lib/sg13g2_stdcell_fast_1p32V_m40C.lib derate=0.05 figures=all ;;
+        typ)  lib=$platform/lib/sg13g2_stdcell_typ_1p20V_25C.lib   derate=0    figures=route ;;
     esac
     RESULTS=$results CORNER=$corner LIB=$lib SDC=$sdc REPORT=$own/timing_$corner.rpt \
+        DERATE=$derate FIGURES=$figures \
         run_openroad "$own/timing_$corner.log" "$root/flow/corner_timing.tcl"
 done
 

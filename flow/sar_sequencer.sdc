@@ -1,24 +1,76 @@
 # =============================================================================
-# sar_sequencer.sdc  Sequencer timing budget at 150 MHz
+# sar_sequencer.sdc  Sequencer timing against the comparator and the CDAC
 # =============================================================================
-# Every budget below is counted from CLK at the sequencer's pin. The figures
-# of the budget come from the timing budget of the design review (section 2),
-# the same figures as the whole-circuit benches' bridge delays.
 
 current_design sar_sequencer
 
 # -----------------------------------------------------------------------------
-# Clock
+# Budgets of the analog blocks
 # -----------------------------------------------------------------------------
-set period    6.667
-set half      [expr {$period / 2.0}]
+# comparator bench, decide and decide_cm06 rows at ss_cold
+set decision_time 2.50
+# cdac_settle bench, settling row at ss_cold
+set settle_time   2.90
+
+# -----------------------------------------------------------------------------
+# Kit cells of the macro between the sequencer and the analog blocks
+# -----------------------------------------------------------------------------
+# Liberty delays at each library corner (OpenSTA report_dcalc, 0.10 ns input
+# slew), in ns. CMP_CLK: sg13g2_buf_4, rising, into 8 fF of wire and the
+# comparator's clocked gates (5.5 um at 0.13 um, 8.3 fF at the kit
+# inverter's 1.51 fF/um), 16.3 fF in all. Q: sg13g2_buf_1, slower and faster
+# edge and output slew, into 3 fF of wire and the comp_q pin, which
+# set_max_capacitance below holds to 6 fF.
+#   corner  clk_buffer  q_late  q_early  q_slew
+set macro_cells {
+    slow    0.176       0.153   0.151    0.074
+    typ     0.127       0.108   0.107    0.049
+    fast    0.094       0.076   0.075    0.033
+}
+
+# The slowest library loaded sets the late figures, the fastest the early.
+proc library_corner { order } {
+    foreach corner $order {
+        if { [llength [get_libs -quiet "sg13g2_stdcell_${corner}_*"]] > 0 } {
+            return $corner
+        }
+    }
+    error "sar_sequencer.sdc: no sg13g2 standard-cell library loaded"
+}
+
+proc macro_cell { corner column } {
+    foreach {name clk_buffer q_late q_early q_slew} $::macro_cells {
+        if { $name == $corner } {
+            return [set $column]
+        }
+    }
+}
+
+set late  [library_corner {slow typ fast}]
+set early [library_corner {fast typ slow}]
+
+# -----------------------------------------------------------------------------
+# Clocks
+# -----------------------------------------------------------------------------
+set period 6.667
+set half   [expr {$period / 2.0}]
 create_clock -name clk -period $period -waveform [list 0 $half] [get_ports clk]
+
+# CMP_CLK is CLK through the comparator's clock gate, forwarded to the
+# comparator: data to and from the comparator and CDAC count from its port.
+# Without -combinational OpenSTA traces its latency through the enable latch.
+# The port's net is the gate's output; a second clock on the gate's pin
+# would stop the tree builder (CTS-0114).
+create_generated_clock -name cmp_clk -combinational -source [get_ports clk] \
+    -master_clock clk [get_ports cmp_clk]
 
 # The README allows each CLK half down to 3.25 ns (duty cycle 49 to 51 %).
 # Paths between opposite edges lose that share of the half cycle for setup.
 set duty_loss [expr {$half - 3.25}]
-set_clock_uncertainty -setup $duty_loss -rise_from [get_clocks clk] -fall_to [get_clocks clk]
-set_clock_uncertainty -setup $duty_loss -fall_from [get_clocks clk] -rise_to [get_clocks clk]
+foreach {launch capture} {clk clk  clk cmp_clk  cmp_clk clk} {
+    set_clock_uncertainty -setup $duty_loss -rise_from [get_clocks $launch] -fall_to [get_clocks $capture]
+    set_clock_uncertainty -setup $duty_loss -fall_from [get_clocks $launch] -rise_to [get_clocks $capture]
+}
 
 # -----------------------------------------------------------------------------
 # Drivers and loads
@@ -26,7 +78,11 @@ set_clock_uncertainty -setup $duty_loss -fall_from [get_clocks clk] -rise_to [ge
 # Pins as in the whole circuit: kit buffers drive the inputs, and each output
 # drives a kit buffer (Liberty input capacitance) plus an estimated wire.
 set_driving_cell -lib_cell sg13g2_buf_2 -pin X [get_ports {clk pd}]
-set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {rst_n comp_q}]
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports rst_n]
+
+# Q's buffer is in the input delay; its slew is the pin's transition.
+set_input_transition [macro_cell $late q_slew] [get_ports comp_q]
+set_max_capacitance  0.006 [get_ports comp_q]
 
 set buf1 0.0021
 set buf2 0.0025
@@ -43,32 +99,24 @@ set_load [expr {$buf1 + 0.005}] [get_ports {dout[*] done}]
 # -----------------------------------------------------------------------------
 # Comparator decision
 # -----------------------------------------------------------------------------
-# Q arrives 0.40 ns (CLK pin to CMP_CLK at the comparator) plus 2.50 ns
-# (decision at ss_cold) after CLK rises, and decision_bits alone captures it
-# at the next falling edge. The budget's 0.08 ns of margin is the part of the
-# nominal 3.33 ns high half that the shortest allowed half (3.25 ns) takes
-# away, which the duty-cycle uncertainty above already removes, so the Q path
-# with setup keeps the budget's 0.35 ns either way.
-set q_arrival [expr {0.40 + 2.50}]
-set_input_delay -clock clk -max $q_arrival [get_ports comp_q]
-set_input_delay -clock clk -min 0.0 [get_ports comp_q]
+# Q reaches comp_q after CMP_CLK's buffer, the decision and Q's buffer,
+# counted from CMP_CLK rising at the cmp_clk port; the decision register
+# takes it at the falling edge. Q holds until the next decision, so the
+# early arrival counts the buffers alone.
+set q_late  [expr {[macro_cell $late clk_buffer] + $decision_time + [macro_cell $late q_late]}]
+set q_early [expr {[macro_cell $early clk_buffer] + [macro_cell $early q_early]}]
+set_input_delay -clock cmp_clk -max $q_late  [get_ports comp_q]
+set_input_delay -clock cmp_clk -min $q_early [get_ports comp_q]
 
 # -----------------------------------------------------------------------------
-# Outputs to the analog blocks
+# Outputs to the CDAC and the sampling switches
 # -----------------------------------------------------------------------------
-# Each must reach its pin within 0.40 ns of the CLK edge that launches it,
-# rising or falling, counted from CLK at its pin through the clock tree.
-# SAMPLE rises from a rising-edge register and falls from a falling-edge
-# one; CMP_CLK is CLK through the comparator's clock gate, both edges.
-set analog_budget 0.40
-set analog_ports  [get_ports {sample cmp_clk dac_p[*] dac_n[*]}]
-set_max_delay $analog_budget -from [get_clocks clk] -to $analog_ports
-set_min_delay 0.0 -from [get_clocks clk] -to $analog_ports
-
-# The gate's enable latch changes only while CLK is low, when the AND holds
-# CMP_CLK low; the inferred clock-gating check times it, so its path on to
-# the pin carries no edge of CMP_CLK.
-set_false_path -through [get_pins {compare_gate.enable_latched*/Q}] -to [get_ports cmp_clk]
+# The bottom plates and the top plates after SAMPLE falls settle before the
+# next CMP_CLK rise leaves the cmp_clk port; none may change before CMP_CLK
+# of the same edge leaves it.
+set cdac_ports [get_ports {sample dac_p[*] dac_n[*]}]
+set_output_delay -clock cmp_clk -max $settle_time $cdac_ports
+set_output_delay -clock cmp_clk -min 0.0 $cdac_ports
 
 # HOLD_EN and RAIL_EN close the reference switches once a wake-up. The first
 # restore step of the bottom plates comes at a falling edge at least 1.5
