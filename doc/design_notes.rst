@@ -428,6 +428,19 @@ CDAC side (Magic, the kit's KLayout deck and the sign-off's LVS).
      - Edge cells and Metal3 tracks were seen through plate gaps.
      - Edge cells shared among the groups in proportion to their size, and
        the shield: spread within 0.17 % of a unit.
+   * - With the routed sequencer's delays the CDAC gets about 2.9 ns
+       from a DAC output leaving the sequencer to the next CMP_CLK, against
+       3.33 ns before; the 16 group then kept 9 % of its swing at ss_cold
+       (0.40 LSB of settling error, cdac_settle with its moves 0.4 ns later,
+       extracted CDAC).
+     - The 64, 40, 16 and 8 groups' NMOS, sized by the same time constant as
+       the 240 group's, settle their plates against the kicks of the groups
+       beside them through the 961 fF of bottom-plate coupling of the drawn
+       array.
+     - Twice the NMOS width (and the PMOS at the same ratio) in those four
+       groups: 0.13 LSB in the same window. A wider 128 group made decision 2
+       worse (0.35 against 0.29 LSB with 2.63 ns), since it kicks the 240
+       group harder, so it stayed.
 
 5 Sequencer
 ===========
@@ -493,6 +506,53 @@ stays in the bench.
      - The counter is cleared by the synchroniser's output, so it stays
        cleared for two edges after PD falls.
 
+The clock gating of the decision registers met the failures below, found by
+the logic bench, by the gate-level run of the routed netlist in the flow
+bench and by the flow itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first gated sequencer did not place: detailed placement after
+       the clock tree failed (DPL-0036) in the 115 um core.
+     - Park registers on each side, pairs cleared at cycle 14 and a 10-bit
+       code snapshot took 10 060 um2 of cells against 7 194 um2.
+     - One park and restore register for both sides and the code written as
+       one sum: 8 789 um2, 69.9 % of the core.
+   * - The code correction (half a weight for a group left on VREFR on both
+       sides or switched on both) cost about 1 500 um2.
+     - It was written as 20 chained conditional additions.
+     - A full-weight sum and a half-weight sum.
+   * - Synthesis recoded the mode register one-hot, two more registers
+       clocked every cycle.
+     - Yosys's FSM extraction.
+     - fsm_encoding "none" on the mode register.
+   * - The routed netlist converted 40 codes wrongly in the gate-level run.
+     - Synthesis shared enable terms between gated clocks, so a decision's
+       clock passed three gates (about 2.5 ns to the DAC).
+     - Each enable is kept as a net of its own, one gate a clock.
+   * - A PD at cycle 14 returned the plates to VREFR with the rail switch
+       open (logic bench).
+     - The decision pairs were cleared at cycle 14 whatever PD did.
+     - The register that clears the pairs holds while the synchronised PD
+       is high.
+   * - A zero-delay check of pulse widths missed a planted order of two
+       register changes that gives a runt on a DAC output.
+     - Zero-delay simulation shows no same-edge runt.
+     - The bench tries every order of the register changes at each edge
+       into each output's gate.
+   * - The code register failed setup by 0.07 ns at the slow library.
+     - The half-cycle path from the pairs went through the chained sum.
+     - One sum expression: +0.09 ns.
+
+A decision that lands right after PD rises (PD after CMP_CLK rose) still
+moves its group at the falling edge, with SAMPLE already low. It is the same
+move as a normal conversion step, and the bench checks exactly that step.
+
 6 Whole circuit
 ===============
 
@@ -531,6 +591,21 @@ the sequencer in d_cosim).
        sampling switches off.
      - The top-plate extremes are taken from the first sampling instant on;
        RST_N is asserted only at power-up or in power-down.
+   * - pd_current was voided by "time reversal in Icarus Shim VPI" once
+       the d_cosim delay was 10 ps.
+     - d_cosim cuts a step to a third of its delay past an output, and 3 ps
+       fell inside ngspice's least step.
+     - d_cosim delay 100 ps, the rest of each routed delay on XSPICE
+       d_buffer elements; the fast library's delays stay above 0.2 ns.
+   * - With the routed sequencer's delays at ss_cold (then estimated from the
+       review's figures), decision 7 of the -0.5 V conversion (+5.4 mV at
+       0.162 V common mode) reached the capture register 0.06 ns late: code
+       215, 4.3 LSB off, and the 0 V codes reversed.
+     - The comparator got 2.15 ns from CMP_CLK at its pin to the latest Q
+       still captured, against 2.1 to 2.3 ns for 5 to 13 mV at that common
+       mode.
+     - The sequencer's comp_q path and DAC outputs were shortened (section
+       5); the comparator's window is an own row of the flow bench.
 
 7 Own layout-rule script
 ========================
@@ -604,3 +679,41 @@ review as constraints, its first settings leave setup slack of -0.774 ns at
 the slow library corner and -0.098 ns at the fast one with 5 % derate, and
 the routed power at 150 MHz is 0.975 mW against the plan's 0.3 mW (flow
 bench, `signoff sim`). Both are open in the pending list.
+
+The flow met the failures below while it was brought up and while the
+sequencer was timed against the comparator's clock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The repair after the clock tree stopped with ODB-0445.
+     - The tree was built with non-default routing rules.
+     - The tree is built with -apply_ndr none.
+   * - Detailed placement failed with DPL-0036, first at a 100 um core and
+       again with the first gated sequencer in the 115 um core.
+     - The cells filled 72 to 83 % of the core, and the repair buffers found
+       no room.
+     - A 115 um core, and a sequencer of 8 789 um2 (section 5).
+   * - The clock tree's root drove 16 leaf buffers, twice Liberty's fanout
+       limit of 8.
+     - Buffers 100 um apart.
+     - CTS_BUF_DISTANCE of 75 um and clusters of at most 8.
+   * - The 0.40 ns output budget counted from the CLK pin could never be
+       met, while the comparator's real window (2.17 ns) was reported as met
+       (design review, W1).
+     - Budgets counted from the clock pin through the tree, with a
+       set_max_delay on a clock path.
+     - CMP_CLK is a generated clock on its port; Q and the CDAC outputs are
+       timed from and to it, and the flow bench prints both windows.
+   * - Both windows stay short at the slow library: the comparator gets
+       2.52 ns and the CDAC 2.30 ns against 2.83 and 2.9 ns (flow bench on
+       this tree).
+     - At 1.08 V and 125 C the clock tree, the clock gates, clock-to-Q and
+       setup take about 1.8 ns of the period: the tree puts two buf_4 on
+       every small gated clock net (0.39 ns), and the repair buffers on
+       comp_q sit 40 um from the pin (about 0.4 ns).
+     - Open: the items stand in the pending list with these figures.

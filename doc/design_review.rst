@@ -137,10 +137,11 @@ built yet; each such part is listed in the sign-off pending list.
 ===========================================================
 
 The high half of CLK (3.33 ns) holds the comparator's evaluation, and the low
-half holds the CDAC's settling. The budget below divides each half. The
-whole-circuit benches use these figures as the d_cosim output delay and the
-bridge input delay, and the kit buffers on each bridge output add their own
-real delay.
+half holds the CDAC's settling. The budget below divided each half, and the
+whole-circuit benches first took its figures as their bridge delays. It
+counted from the CLK pin, which the clock tree alone overran (W1, section
+4); the benches now take the routed sequencer's delays, and the flow bench
+prints the comparator's and the CDAC's windows.
 
 .. list-table::
    :header-rows: 1
@@ -280,3 +281,97 @@ listed in the sign-off pending list.
        alone. RST_N resets every clock-gate latch.
      - reset test with CLK held high; logic bench with PD stepped by 20 ps
        across the edge that ends cycle 14
+4 Findings of the whole specification built
+===========================================
+
+The landing that built every row of the specification was read (netlists,
+sequencer, model, flow constraints, benches), the routed sequencer was
+queried with OpenSTA at its library corners, and whole-circuit decks were run
+at tt and ss_cold on the extracted CDAC. The table below lists each finding,
+its fix and its test. Findings W3, W4, W6 and W8 concern the reference rail
+and the model, whose repair follows the sequencer's timing, so their tests
+wait and their items stand in the sign-off pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - The constraints counted every budget from CLK at the sequencer's pin,
+       so the clock tree alone broke the 0.40 ns output budget, while the
+       real comparator window (2.17 ns at the slow library) was reported as
+       met. A conversion at ss_cold with that window gave -0.5 V 4.3 LSB off.
+     - serious
+     - CMP_CLK is a generated clock (-combinational) on the cmp_clk port.
+       comp_q is timed from its rising edge with the macro's CMP_CLK buffer,
+       the comparator's decision time and Q's buffer as input delay; SAMPLE
+       and the DAC outputs are timed against the next CMP_CLK rise less the
+       CDAC's settling time. The flow bench prints both windows and the
+       routed delays, and the whole-circuit benches and cdac_settle take
+       those delays (circuits/sequencer_timing.sp).
+     - slack_slow, slack_fast; own rows comparator_window and
+       dac_settle_window on the flow bench; conversion rows at every corner
+       with the routed delays
+   * - W2
+     - The routed sequencer drew 1.066 mW, most of it in 41 falling-edge
+       registers clocked every cycle.
+     - serious
+     - Each decision's pair of registers takes Q at its decision alone and
+       is cleared through its reset by one register; the falling-edge clock
+       gates are plain gates of the inverted clock with enables from
+       rising-edge registers, so only three latches remain; park and restore
+       share one register clocked only in park and wake-up.
+     - logic_power and the total_power_mw goal; logic bench counts each
+       gated clock's ticks
+   * - W3
+     - VREFR recovers by 8.6 mV during a conversion, which moves the top
+       plates at decisions without redundancy: missing codes on the model's
+       and on a transistor ramp.
+     - serious
+     - Waits for the reference rail's repair.
+     - pending item vrefh_ripple
+   * - W4
+     - model_match is 2 LSB at ff_hot; the model lacks the sampling gain and
+       the code-dependent reference charge.
+     - major
+     - Waits for the model's repair.
+     - model_match (pending)
+   * - W5
+     - Each DAC output was the OR of two registers launched by one edge, so
+       either side could show a runt.
+     - minor
+     - Each DAC output is one gate after its decision register, which it
+       combines with the park and restore register; the two never move in
+       opposite directions at one edge. The code is taken from the DAC
+       state, so a late Q keeps code and DAC in step (V8).
+     - logic bench: every order of the register changes at each edge into
+       each output's gate, and no pulse shorter than a cycle
+   * - W6
+     - The pending item conversion_plus_06 blamed the comparator's input
+       capacitance, which a probe did not support.
+     - minor
+     - Waits for the model's repair (sampling gain).
+     - pending item conversion_plus_06
+   * - W7
+     - The pending item bridge_delays misstated what the CDAC loses.
+     - minor
+     - Restated once the benches took the routed delays.
+     - pending list
+   * - W8
+     - The comparator's noise estimate costs about 2.5 dB of SNDR.
+     - minor
+     - Waits for the reference rail's repair.
+     - sndr_stretch (pending item comparator_noise)
+   * - W9
+     - At ss, 1.14 V and 95 C the comparator takes 2.57 ns for 0.88 mV, over
+       its 2.5 ns row.
+     - major
+     - The slow-hot crossing is in make crossings; an own row decide_mid
+       holds the comparator at the common modes of the decisions without
+       redundancy. The comparator is not yet faster.
+     - make crossings; decide_mid; pending item comparator_slow_hot
