@@ -606,6 +606,17 @@ the sequencer in d_cosim).
        mode.
      - The sequencer's comp_q path and DAC outputs were shortened (section
        5); the comparator's window is an own row of the flow bench.
+   * - After the first power-down the whole circuit never woke: no SAMPLE
+       and no DONE in all three bursts of the wakeup bench, and the top
+       plates fell to -0.33 V in the pd_current bench (sign-off run on this
+       tree).
+     - The gated park counter has no synchronous clear and takes its reset
+       only from RST_N's falling edge. In d_cosim RST_N is low from time
+       zero, and Icarus gives such an input no negedge, so the counter stayed
+       unknown and the mode stayed in park.
+     - The d_cosim wrapper sees RST_N high for the first picosecond, as the
+       silicon's level-sensitive reset acts: reset_plate_low -0.021 V again
+       at ff_hot (`signoff sim`).
 
 7 Own layout-rule script
 ========================

@@ -27,9 +27,16 @@ module sar_sequencer_cosim (
     logic [9:0] dac_n;
     logic [9:0] dout;
 
+    // Icarus gives an input that is low from time zero no negedge, while the
+    // silicon's reset acts on its level; RST_N is seen high for the first
+    // picosecond so that every register takes its reset.
+    logic power_on = 1'b1;
+
+    initial #0.001 power_on = 1'b0;
+
     sar_sequencer sequencer (
         .clk     (clk),
-        .rst_n   (rst_n),
+        .rst_n   (rst_n | power_on),
         .pd      (pd),
         .comp_q  (comp_q),
         .sample  (sample),
