@@ -538,11 +538,18 @@ below.
 6 Sequencer
 ===========
 
-The sequencer (rtl/sar_sequencer.sv) counts 15 cycles a conversion, captures
-each decision once in one register from which both DAC sides and the code
-derive, and runs the park, sleep and wake-up sequences of section 4.2. Its
-clock gates are latches reset by RST_N, so every output is known in reset
-with CLK held high or low. The table below gives its figures.
+The sequencer (rtl/sar_sequencer.sv) counts 15 cycles a conversion and runs
+the park, sleep and wake-up sequences of section 4.2. Each decision is taken
+by a pair of registers, one for each side, whose D pins take Q and its
+inverse with no other logic and whose clock is gated to that decision's
+falling edge alone. The pairs are cleared through their reset pins by one
+register, each DAC output is one gate after its pair, and the code is taken
+from the DAC state, counting half a group's weight where a group is on the
+same rail on both sides, so a late Q cannot set the code apart from the DAC.
+The falling-edge clock gates are plain gates of the inverted clock with
+enables from rising-edge registers; the comparator clock gate and the park
+and wake-up gates are latches reset by RST_N, so every output is known in
+reset with CLK held high or low. The table below gives its figures.
 
 .. list-table::
    :header-rows: 1
@@ -551,7 +558,7 @@ with CLK held high or low. The table below gives its figures.
      - Value
      - Limit
      - From
-   * - Failed checks of the self-checking bench (235 066 checks)
+   * - Failed checks of the self-checking bench (7 248 356 checks)
      - 0
      - 0
      - RTL and model, Icarus, the clean-clone .ci/run of 24 December 2026
@@ -560,49 +567,60 @@ with CLK held high or low. The table below gives its figures.
      - 0
      - RTL, Icarus, the clean-clone .ci/run of 24 December 2026
    * - Cells, cell area
-     - 652 cells, 9332 um2 in a 12 576 um2 core
+     - 574 cells, 8789 um2 in a 12 576 um2 core
      -
-     - routed, flow bench, `signoff sim`
+     - routed, flow bench on this tree
    * - Detailed-route and antenna violations
      - 0
      - 0
-     - routed, flow bench, `signoff sim`
+     - routed, flow bench on this tree
    * - Worst slack, slow library corner (1.08 V, 125 C), 5 % derate
-     - -0.811 ns (setup); hold +0.219 ns
+     - -0.596 ns (setup); hold +0.210 ns
      - at least 0
-     - routed, flow bench, `signoff sim`
+     - routed, flow bench on this tree
    * - Worst slack, fast library corner (1.32 V, -40 C), 5 % derate
-     - -0.115 ns (setup); hold +0.081 ns
+     - -0.041 ns (setup); hold +0.085 ns
      - at least 0
-     - routed, flow bench, `signoff sim`
+     - routed, flow bench on this tree
+   * - Comparator window, slow library corner
+     - 2.52 ns
+     - at least 2.83 ns (own row)
+     - routed, flow bench on this tree
+   * - CDAC settling window, slow library corner
+     - 2.30 ns
+     - at least 2.9 ns (own row)
+     - routed, flow bench on this tree
    * - Power at 150 MHz, typical library, activity of 40 conversions
-     - 1.066 mW
-     - 0.7 mW (stretch row)
-     - routed, flow bench, `signoff sim`
+     - 0.485 mW (sequential 0.191, clock network 0.219, combinational
+       0.075 mW)
+     - 0.7 mW (stretch row); 0.7 mW with the analog power (goal)
+     - routed, flow bench on this tree
 
-The slack misses are on the paths from a clock edge to DACP, DACN, SAMPLE and
-CMP_CLK, whose budget of 0.40 ns the clock tree and one register already
-exceed at the slow library corner; the path from Q into the decision register
-meets its 0.35 ns with +0.14 ns to spare there. The routed outputs reach the
-DAC about 0.7 ns after the clock edge at the typical library corner, while
-the whole-circuit benches give them 0.25 ns, so the CDAC's settling share in
-those benches is 0.4 to 0.5 ns larger than the routed sequencer leaves it.
+The flow's constraints state what the analog blocks need. CMP_CLK is a
+generated clock on its port. Q is timed from CMP_CLK rising with the macro's
+CMP_CLK buffer, the comparator's 2.5 ns and Q's buffer as its input delay
+(2.83 ns at the slow library), and captured at the falling edge of a high
+half shortened to 3.25 ns. SAMPLE and the DAC outputs are timed against the
+next CMP_CLK rise less the CDAC's 2.9 ns of settling, which cdac_settle
+shows at ss_cold and at the slow-hot crossing with the wider drivers. Both
+windows miss at the slow library corner, where the clock tree, the clock
+gates, clock-to-Q and setup take about 1.8 ns of the period; the fast
+library misses by 0.041 ns on the CDAC side. The whole-circuit benches and
+cdac_settle take the routed delays at the sequencer's pins (slow library for
+ss_cold, typical for tt, fast for ff_hot), so every conversion, wake-up and
+power-down figure above is judged with the logic as it is routed.
 
 The self-checking bench runs the sequencer with the real-number model in
 Icarus through codes across the range, a forced wrong early decision that
 later decisions repair, PD in every cycle of a conversion and every state of
-park, sleep and wake-up, CLK stopped through power-down, RST_N across the PD
-fall, 3 ns PD pulses and PD stepped by 20 ps across the edge that ends cycle
-14. It checks HOLD_EN and RAIL_EN cycle by cycle against the planned
-sequence and, at every DONE, that the code equals the weights of the DAC
-state that the conversion left.
-
-The flow's constraints are the timing budget between the sequencer and the
-analog blocks: CMP_CLK within 0.40 ns of CLK rising, Q arriving 2.90 ns after
-CLK rises (0.40 ns to CMP_CLK and the comparator's 2.5 ns) and captured at
-the following falling edge of a high half shortened to the required 3.25 ns,
-and the DAC outputs and SAMPLE within 0.40 ns of the clock edge that
-launches them.
+park, sleep and wake-up, PD edges at 40 and 400 ps either side of both edges
+of every conversion and wake-up cycle, CLK stopped through power-down, RST_N
+across the PD fall, 3 ns PD pulses and every state of the decision pairs. It
+counts each gated clock's ticks against the planned sequence, checks that no
+DAC output pulses for less than a cycle under any order of the register
+changes at an edge, checks HOLD_EN and RAIL_EN cycle by cycle and, at every
+DONE, that the code equals the weights of the DAC state that the conversion
+left.
 
 7 Layout
 ========
@@ -627,10 +645,12 @@ with its reason. The main items are listed below.
   circuit to 864 (2 LSB against 1 LSB); tt and ss_cold agree exactly. The
   circuit's +0.6 V code is also the conversion row's worst error at ff_hot
   (1.977 LSB, within 3 LSB), and its cause is not found.
-- Sequencer timing: setup slack of -0.811 ns (slow) and -0.115 ns (fast)
-  against the 0.40 ns output budget.
-- Total power: the routed sequencer's 1.066 mW puts the total at about
-  1.14 mW against 0.7 mW.
+- Sequencer timing: setup slack of -0.596 ns (slow) and -0.041 ns (fast);
+  the comparator gets 2.52 ns against 2.83 ns and the CDAC 2.30 ns against
+  2.9 ns at the slow library corner, so cdac_settle misses at ss_cold
+  (0.357 LSB against 0.25 LSB in the routed 2.43 ns).
+- Comparator at the slow-hot crossing (ss, 1.14 V, 95 C): 2.57 to 2.70 ns
+  against its 2.5 ns rows.
 - Reference ripple: the model's DNL of up to 3.4 LSB and missing codes near
   the ends of the range (section 5.4).
 - Budgets of the plan that the blocks miss, each within its row: comparator
