@@ -130,8 +130,8 @@ lists them with the ngspice analysis time of the clean-clone sign-off run, on
 | cdac_settle | both CDAC sides with the reference hold, the sampling switches and the comparator in reset as their load; three conversions (+0.85, -0.85 and +0.07 V) with the routed sequencer's delays; bottom-plate settling error when CMP_CLK rises at a replica comparator, VREFR at each decision, and the window from a DAC output to CMP_CLK at the sequencer's pins | 44, 40, 41 (tt, ss_cold, ff_hot; run by signoff/cdac.toml, which also reruns it at each corner for a planted fault) |
 | model_sndr | command: block runs of the extracted CDAC, the comparator (offset, .noise estimate) and the reference hold at the corner, then the real-number model with a 4096-conversion sine and a ramp | about 2 minutes a corner |
 | model_match | command: the block runs, the conversion bench's sixteen conversions on the whole circuit, and the model with noise off | about 380 s of analysis a corner for the whole circuit |
-| logic_bench, logic_reset | command: the sequencer's self-checking bench with the model, and its reset test, in Icarus | a few seconds |
-| flow | command: the stock OpenROAD flow on the sequencer (flow/run_flow.sh), slack at the slow and fast library corners, route and antenna checks, power from gate-level activity | about 4 minutes |
+| logic_bench, logic_reset | command: the sequencer's self-checking bench with the model, and its reset test, in Icarus | about 30 and 2 s |
+| flow | command: the stock OpenROAD flow on the sequencer (flow/run_flow.sh), slack at the slow and fast library corners, the comparator's and the CDAC's windows, the routed delays at the sequencer's pins, route and antenna checks, power from gate-level activity | about 4 minutes |
 | sampling_switch | both sampling switches onto 2.1 pF loads; on-resistance, track error, largest device voltage | 7 to 12 (tt, ss_cold, ff_hot, from `signoff sim` runs); the sign-off skips it, since no row uses it |
 
 The whole-circuit benches and cdac_settle take the routed sequencer's delays
@@ -140,6 +140,18 @@ still captured) from circuits/sequencer_timing.sp, which
 measure/sequencer_timing.py writes from the flow bench's route_*_ns figures.
 A deck gets only its supply from signoff, so the supply selects the library
 corner: slow below 1.17 V (ss_cold), fast above 1.23 V (ff_hot), else typical.
+The committed table comes from one run of the flow bench on this tree
+(`bash flow/run_flow.sh`, then `python3 -m measure.sequencer_timing` on its
+route_*_ns lines); the table below gives its figures in ns.
+
+| Delay at the sequencer's pins | slow | typical | fast |
+|---|---|---|---|
+| CLK rise to CMP_CLK rise | 0.719 | 0.436 | 0.305 |
+| CLK fall to CMP_CLK fall | 0.627 | 0.378 | 0.266 |
+| CLK rise to SAMPLE rise | 2.211 | 1.336 | 0.948 |
+| CLK fall to SAMPLE fall | 0.882 | 0.533 | 0.373 |
+| CLK fall to the latest DAC output | 1.620 | 0.974 | 0.676 |
+| Latest Q at comp_q still captured, from CLK fall | -0.007 | 0.021 | 0.010 |
 
 The whole-circuit benches run at reltol 1e-3 and set their maximum time step,
 for the reasons in the design notes. They exceed the plan's 300 s of CPU a run.
