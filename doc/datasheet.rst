@@ -215,7 +215,12 @@ best-case corner; rows taken at 95 C run every corner at that temperature.
 Unless a row names another run, every figure comes from one whole sign-off
 run (the clean-clone .ci/run of 24 December 2026). "Extracted CDAC" means that the CDAC is the extracted layout
 and every other analog block its transistor schematic, with the sequencer's
-RTL in ngspice's d_cosim.
+RTL in ngspice's d_cosim, with the routed sequencer's delays at its pins.
+The table's figures come from the clean-clone run of the gated sequencer;
+the detail of sections 5.1 to 5.4 (step and droop, wake-up codes, power by
+part, spectrum and linearity) and the plots come from the earlier
+clean-clone run of the same day, before the sequencer was gated and the
+benches took the routed delays, and were not redone.
 
 .. list-table::
    :header-rows: 1
@@ -248,38 +253,38 @@ RTL in ngspice's d_cosim.
    * - wakeup, first code after 50 us of power-down, 95 C
      - at most 3 LSB
      - 0
-     - 1
+     - 0
      - 0
      - extracted CDAC
    * - droop over 50 us, 95 C, VDD 1.14 and 1.26 V
      - at most 0.9 mV
      -
      -
-     - 0.032, -0.182
+     - 0.051, -0.185
      - extracted CDAC
    * - pd_current (stretch), 95 C
      - at most 2 uA
-     - 0.093
+     - 0.094
      - 0.015
-     - 0.513
+     - 0.516
      - extracted CDAC
    * - analog_power (stretch)
      - at most 0.7 mW
-     - 0.0691
+     - 0.0694
      -
      -
      - extracted CDAC
    * - sndr, near-Nyquist sine
      - at least 54 dB
-     - 55.53
-     - 55.65
-     - 55.51
+     - 55.58
+     - 55.76
+     - 55.50
      - model
    * - sndr_stretch
      - at least 57 dB
-     - 55.53
-     - 55.65
-     - 55.51
+     - 55.58
+     - 55.76
+     - 55.50
      - model, missed
    * - model_match, six DC inputs
      - at most 1 LSB
@@ -307,45 +312,45 @@ RTL in ngspice's d_cosim.
      - routed sequencer
    * - slack_slow, 5 % derate
      - at least 0 ns
-     - -0.811
+     - -0.596
      -
      -
      - routed sequencer, missed
    * - slack_fast, 5 % derate
      - at least 0 ns
-     - -0.115
+     - -0.041
      -
      -
      - routed sequencer, missed
    * - logic_power (stretch), 150 MHz
      - at most 0.7 mW
-     - 1.066
+     - 0.485
      -
      -
-     - routed sequencer, missed
+     - routed sequencer
    * - top_plate_low (own row), 95 C
      - at least -0.25 V
-     - 0.082
-     - 0.103
-     - 0.065
+     - 0.084
+     - 0.104
+     - 0.068
      - extracted CDAC
    * - top_plate_high (own row), 95 C
      - at most 1.14 V
-     - 1.088
-     - 1.077
-     - 1.100
+     - 1.097
+     - 1.089
+     - 1.107
      - extracted CDAC
    * - reset_plate_low (own row), 95 C
      - at least -0.25 V
-     - -0.002
-     - 0.022
+     - -0.003
+     - 0.021
      - -0.021
      - extracted CDAC
    * - reset_plate_high (own row), 95 C
      - at most 1.14 V
+     - 1.034
+     - 1.034
      - 1.035
-     - 1.035
-     - 1.036
      - extracted CDAC
    * - decide (own row), 0.88 mV at 0.2 V common mode
      - at most 2.5 ns
@@ -361,14 +366,15 @@ RTL in ngspice's d_cosim.
      - schematic
    * - cdac_settle (own row of the CDAC)
      - at most 0.25 LSB
-     - 0.032
-     - 0.167
-     - 0.029
-     - extracted CDAC
+     - 0.026
+     - 0.357
+     - 0.024
+     - extracted CDAC, routed delays, missed at ss_cold
 
-The flow rows (route_violations, slack and logic_power) are from the flow
-bench on this tree (`signoff sim`); the clean-clone run above ran an earlier
-setting of the flow, which gave -1.013 and -0.194 ns and 1.033 mW.
+The own rows decide_mid (1.87, 2.28 and 1.65 ns, at most 2.5 ns),
+comparator_window (2.52 ns, at least 2.83 ns, missed) and dac_settle_window
+(2.30 ns, at least 2.9 ns, missed) are in section 6. The whole-circuit rows
+and cdac_settle take the routed sequencer's delays at its pins.
 
 5.1 Reference hold step and droop
 ---------------------------------

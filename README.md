@@ -40,28 +40,31 @@ clean clone, except where a `signoff sim` run or `make mismatch` is named.
 | comparator_offset, mean and 3 sigma of 30 samples | within 15 mV | 7.32 mV (tt); 6.49, 9.07 mV (ss_cold, ff_hot, `make mismatch`) | tt; ss_cold, ff_hot | schematic |
 | decide (own row), 0.88 mV at 0.2 V common mode | at most 2.5 ns | 1.84, 2.25, 1.62 ns | tt, ss_cold, ff_hot | schematic |
 | decide_cm06 (own row), 55 mV at 0.6 V common mode | at most 2.5 ns | 1.16, 2.20, 0.84 ns | tt, ss_cold, ff_hot | schematic |
-| decide_mid (own row), 0.88 mV at 0.22 and 0.158 V common mode | at most 2.5 ns | 1.87, 2.28, 1.65 ns (`signoff sim`) | tt, ss_cold, ff_hot | schematic |
-| wakeup, first-code error | at most 3 LSB | 0, 1, 0 LSB | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks |
-| top_plate_low (own row) | at least -0.25 V | 0.082, 0.103, 0.065 V | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks |
-| top_plate_high (own row) | at most 1.14 V | 1.088, 1.077, 1.100 V | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks |
-| reset_plate_low (own row) | at least -0.25 V | -0.002, 0.022, -0.021 V | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks |
-| reset_plate_high (own row) | at most 1.14 V | 1.035, 1.035, 1.036 V | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks |
-| cdac_settle (own row of the CDAC) | at most 0.25 LSB | 0.032, 0.167, 0.029 LSB | tt, ss_cold, ff_hot | extracted CDAC, schematic blocks |
-| droop over 50 us, beside the hold step at entry (entry_mv) | at most 0.9 mV | 0.032 mV after a 1.75 mV step (1.14 V); -0.182 mV, a rise, after a 1.83 mV step (1.26 V) | ff_hot | extracted CDAC, schematic blocks |
-| pd_current (stretch) | at most 2 uA | 0.093, 0.015, 0.513 uA | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks |
-| analog_power (stretch) | at most 0.7 mW | 0.0691 mW (VDD 39.1 uA, VREF 24.6 uA) | tt | extracted CDAC, schematic blocks |
-| sndr, near-Nyquist sine, -1 dBFS | at least 54 dB | 55.53, 55.65, 55.51 dB | tt, ss_cold, ff_hot | model with block parameters of the corner |
-| sndr_stretch | at least 57 dB | 55.53, 55.65, 55.51 dB (missed) | tt, ss_cold, ff_hot | model |
+| decide_mid (own row), 0.88 mV at 0.22 and 0.158 V common mode | at most 2.5 ns | 1.87, 2.28, 1.65 ns | tt, ss_cold, ff_hot | schematic |
+| wakeup, first-code error | at most 3 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks |
+| top_plate_low (own row) | at least -0.25 V | 0.084, 0.104, 0.068 V | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks |
+| top_plate_high (own row) | at most 1.14 V | 1.097, 1.089, 1.107 V | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks |
+| reset_plate_low (own row) | at least -0.25 V | -0.003, 0.021, -0.021 V | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks |
+| reset_plate_high (own row) | at most 1.14 V | 1.034, 1.034, 1.035 V | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks |
+| cdac_settle (own row of the CDAC), routed delays | at most 0.25 LSB | 0.026, 0.357 (missed), 0.024 LSB | tt, ss_cold, ff_hot | extracted CDAC, schematic blocks |
+| droop over 50 us, beside the hold step at entry (entry_mv) | at most 0.9 mV | 0.051 mV after a 1.74 mV step (1.14 V); -0.185 mV, a rise, after a 1.83 mV step (1.26 V) | ff_hot | extracted CDAC, schematic blocks |
+| pd_current (stretch) | at most 2 uA | 0.094, 0.015, 0.516 uA | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks |
+| analog_power (stretch) | at most 0.7 mW | 0.0694 mW (VDD 39.4 uA, VREF 24.6 uA) | tt | extracted CDAC, schematic blocks |
+| sndr, near-Nyquist sine, -1 dBFS | at least 54 dB | 55.58, 55.76, 55.50 dB | tt, ss_cold, ff_hot | model with block parameters of the corner |
+| sndr_stretch | at least 57 dB | 55.58, 55.76, 55.50 dB (missed) | tt, ss_cold, ff_hot | model |
 | model_match, six DC inputs | at most 1 LSB | 0, 0, 2 LSB (missed at ff_hot) | tt, ss_cold, ff_hot | model against extracted CDAC, schematic blocks |
-| logic_bench, failed checks | 0 | 0 of 235 066 checks | tt | sequencer RTL and model, Icarus |
+| logic_bench, failed checks | 0 | 0 of 7 248 356 checks | tt | sequencer RTL and model, Icarus |
 | logic_reset, unknown outputs | 0 | 0 | tt | sequencer RTL, Icarus |
-| route_violations | 0 | 0 | flow's own corners | routed sequencer, `signoff sim` on this tree |
-| slack_slow, 5 % derate | at least 0 ns | -0.811 ns (missed) | slow library, 1.08 V, 125 C | routed sequencer, `signoff sim` on this tree |
-| slack_fast, 5 % derate | at least 0 ns | -0.115 ns (missed) | fast library, 1.32 V, -40 C | routed sequencer, `signoff sim` on this tree |
-| logic_power (stretch), 150 MHz | at most 0.7 mW | 1.066 mW (missed) | typical library | routed sequencer, `signoff sim` on this tree |
+| route_violations | 0 | 0 | flow's own corners | routed sequencer |
+| slack_slow, 5 % derate | at least 0 ns | -0.596 ns (missed) | slow library, 1.08 V, 125 C | routed sequencer |
+| comparator_window (own row), 5 % derate | at least 2.83 ns | 2.524 ns (missed) | slow library | routed sequencer |
+| dac_settle_window (own row), 5 % derate | at least 2.9 ns | 2.304 ns (missed) | slow library | routed sequencer |
+| slack_fast, 5 % derate | at least 0 ns | -0.041 ns (missed) | fast library, 1.32 V, -40 C | routed sequencer |
+| logic_power (stretch), 150 MHz | at most 0.7 mW | 0.485 mW | typical library | routed sequencer |
+| total_power_mw (goal), analog and logic | at most 0.7 mW | 0.554 mW | tt, typical library | extracted CDAC, schematic blocks, routed sequencer |
 
-The clean-clone run itself ran an earlier setting of the flow, which gave
--1.013 and -0.194 ns of slack and 1.033 mW. The datasheet (doc/datasheet.rst)
+The whole-circuit rows and cdac_settle take the routed sequencer's delays
+(section 4). The datasheet (doc/datasheet.rst)
 holds the same figures with the power by part, the input range and the
 plots. The design has no feedback amplifier and no self-biased block, so it
 has no stability or start-up row. Start from power-down is covered by the wake-up row.
