@@ -238,10 +238,13 @@ The table's runs came before the slow-hot crossing (ss, wcs passives, 1.14 V,
 slow-hot crossing the comparator takes 2.57 ns (decide_ns), 2.60 ns
 (decide_mid_ns) and 1.77 ns (decide_cm06_ns), and 2.52 to 2.63, 2.56 to 2.70
 and 1.76 to 1.81 ns over 30 fixed-seed mismatch samples, against its 2.5 ns
-rows; cdac_settle gives 0.483 LSB in a 2.98 ns window with the slow library's
-delays (`signoff sim`, schematic comparator, extracted CDAC). At the other
-crossings the supply selects the delays, so ss at 1.26 V takes the fast
-library's.
+rows. cdac_settle there gave 0.483 LSB in a 2.98 ns window with the drivers
+of the 64 to 8-unit groups at their earlier width, then 0.187 LSB in 2.98 ns
+and 0.497 LSB in 2.58 ns with the wider drivers; the routed sequencer gives
+it 2.43 ns (`signoff sim`, schematic comparator, extracted CDAC, delays set
+by hand for the window). At the other crossings the supply selects the
+delays, so ss at 1.26 V takes the fast library's; the crossings' block
+benches were not rerun with the wider CDAC drivers.
 
 Every block works at every crossing of the table and meets the limits of
 its rows. The
