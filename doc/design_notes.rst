@@ -553,6 +553,13 @@ A decision that lands right after PD rises (PD after CMP_CLK rose) still
 moves its group at the falling edge, with SAMPLE already low. It is the same
 move as a normal conversion step, and the bench checks exactly that step.
 
+The comparator bench's decision time at 0.158 V common mode first read
+2.799 ns in one mismatch sample at the slow-hot crossing. The input steps
+were placed about the threshold of the 0.2 V ramp, and the threshold moves by
+up to 0.67 mV between 0.2 and 0.158 V in a sample, so the step was smaller
+than 0.88 mV. Each common mode now has its own threshold ramp (2.56 to
+2.70 ns over the 30 samples).
+
 6 Whole circuit
 ===============
 
@@ -713,6 +720,10 @@ sequencer was timed against the comparator's clock.
        limit of 8.
      - Buffers 100 um apart.
      - CTS_BUF_DISTANCE of 75 um and clusters of at most 8.
+   * - The clock tree builder stopped with CTS-0114.
+     - Generated clocks on both the clock gate's output pin and the cmp_clk
+       port, which are one net.
+     - One -combinational generated clock, on the port.
    * - The 0.40 ns output budget counted from the CLK pin could never be
        met, while the comparator's real window (2.17 ns) was reported as met
        (design review, W1).
