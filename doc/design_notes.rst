@@ -317,6 +317,13 @@ not kept.
        two runs for the estimate in evaluation; a 100 fF test capacitor read
        back as 100.0 fF by both.
 
+The comparator bench's decision time at 0.158 V common mode first read
+2.799 ns in one mismatch sample at the slow-hot crossing. The input steps
+were placed about the threshold of the 0.2 V ramp, and the threshold moves by
+up to 0.67 mV between 0.2 and 0.158 V in a sample, so the step was smaller
+than 0.88 mV. Each common mode now has its own threshold ramp (2.56 to
+2.70 ns over the 30 samples).
+
 3 Reference hold
 ================
 
@@ -552,13 +559,6 @@ bench and by the flow itself.
 A decision that lands right after PD rises (PD after CMP_CLK rose) still
 moves its group at the falling edge, with SAMPLE already low. It is the same
 move as a normal conversion step, and the bench checks exactly that step.
-
-The comparator bench's decision time at 0.158 V common mode first read
-2.799 ns in one mismatch sample at the slow-hot crossing. The input steps
-were placed about the threshold of the 0.2 V ramp, and the threshold moves by
-up to 0.67 mV between 0.2 and 0.158 V in a sample, so the step was smaller
-than 0.88 mV. Each common mode now has its own threshold ramp (2.56 to
-2.70 ns over the 30 samples).
 
 6 Whole circuit
 ===============
