@@ -120,12 +120,16 @@ set cdac_ports [get_ports {sample dac_p[*] dac_n[*]}]
 set_output_delay -clock cmp_clk -max $settle_time $cdac_ports
 set_output_delay -clock cmp_clk -min 0.0 $cdac_ports
 
-# HOLD_EN and RAIL_EN close the reference switches once a wake-up. The first
-# restore step of the bottom plates comes at a falling edge at least 1.5
-# cycles later, so 2.0 ns after the rising edge keeps them inside the high
-# half.
-set_output_delay -clock clk -max [expr {$period - 2.0}] [get_ports {hold_en rail_en}]
-set_output_delay -clock clk -min 0.0 [get_ports {hold_en rail_en}]
+# RAIL_EN closes the header once a wake-up. The first restore step of the
+# bottom plates comes at a falling edge at least 1.5 cycles later, so 2.0 ns
+# after the rising edge keeps it inside the high half.
+set_output_delay -clock clk -max [expr {$period - 2.0}] [get_ports rail_en]
+set_output_delay -clock clk -min 0.0 [get_ports rail_en]
+
+# HOLD_EN leaves a falling-edge register and must open the hold switch before
+# CMP_CLK of decision 3, half a cycle later: 2.0 ns after the falling edge.
+set_output_delay -clock clk -clock_fall -max [expr {$period - 2.0}] [get_ports hold_en]
+set_output_delay -clock clk -clock_fall -min 0.0 [get_ports hold_en]
 
 # -----------------------------------------------------------------------------
 # Outputs to the system

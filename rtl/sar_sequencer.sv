@@ -180,20 +180,15 @@ module sar_sequencer #(
     end
 
     // ---------------------------------------------------------------------------
-    // Reference switches
+    // Header switch
     // ---------------------------------------------------------------------------
-    // Both stay open while the synchroniser holds PD, so a PD pulse shorter
-    // than a cycle cannot close them while the mode is still RUN. They close
-    // at a wake-up clock edge and stay closed through RUN, so they need no
-    // clock after wake-up; PD and RST_N open them at once.
+    // It stays open while the synchroniser holds PD, so a PD pulse shorter
+    // than a cycle cannot close it while the mode is still RUN. It closes at
+    // a wake-up clock edge and stays closed through RUN, so it needs no clock
+    // after wake-up; PD and RST_N open it at once.
     always_ff @(posedge wake_clk or posedge pd_async) begin
-        if (pd_async) begin
-            hold_en <= 1'b0;
-            rail_en <= 1'b0;
-        end else begin
-            hold_en <= !pd_held && wake_count >= WAKE_BITS'(PIN_WAIT);
-            rail_en <= !pd_held && wake_count >= WAKE_BITS'(PIN_WAIT);
-        end
+        if (pd_async) rail_en <= 1'b0;
+        else          rail_en <= !pd_held && wake_count >= WAKE_BITS'(PIN_WAIT);
     end
 
     // ---------------------------------------------------------------------------
@@ -379,6 +374,27 @@ module sar_sequencer #(
     always_ff @(posedge keep_clk or negedge rst_n) begin
         if (!rst_n) pairs_kept <= 1'b0;
         else        pairs_kept <= running && (cycle == 4'd3 || pd_held);
+    end
+
+    // ---------------------------------------------------------------------------
+    // Hold switch
+    // ---------------------------------------------------------------------------
+    // The hold switch joins VREFR to the pin except from the falling edge of
+    // cycle 6 to that of cycle 14: decisions 3 to 10 have no redundancy, and
+    // the pin's recharge of the rail through that span moved it by 7 to 10 mV
+    // and cost missing codes near both ends of the range. In wake-up it closes
+    // at the falling edge after the header, half a cycle later; PD and RST_N
+    // open it at once.
+    (* keep *) logic hold_step;
+    logic            hold_clk;
+
+    assign hold_step = (mode == WAKE) || (running && (cycle == 4'd6 || cycle == LAST_CYCLE));
+    assign hold_clk  = clk_fall & hold_step;
+
+    always_ff @(posedge hold_clk or posedge pd_async) begin
+        if (pd_async)     hold_en <= 1'b0;
+        else if (running) hold_en <= !pd_held && cycle != 4'd6;
+        else              hold_en <= !pd_held && wake_count >= WAKE_BITS'(PIN_WAIT + 1);
     end
 
     // Decision 10 has no group and one register.

@@ -261,6 +261,7 @@ module sar_sequencer_tb;
     int        ref_cycle = 0;
     int        ref_release;
     logic      ref_hold;
+    logic      ref_switch;
     bit        park_due;
     bit        park_ticked = 1'b0;
 
@@ -289,14 +290,29 @@ module sar_sequencer_tb;
         if (!counted(park_ticked == park_due))
             fail($sformatf("park counter clock %s at a rising edge", park_ticked ? "ticked" : "idle"));
         park_ticked = 1'b0;
-        if (!counted(hold_en === ref_hold && rail_en === ref_hold))
-            fail($sformatf("HOLD_EN %b RAIL_EN %b after a rising edge, plan %b", hold_en, rail_en, ref_hold));
+        if (!counted(hold_en === ref_switch && rail_en === ref_hold))
+            fail($sformatf("HOLD_EN %b RAIL_EN %b after a rising edge, plan %b and %b",
+                           hold_en, rail_en, ref_switch, ref_hold));
     end
 
-    always @(negedge clk) if (checking) begin
+    // The hold switch moves at falling edges: open from that of cycle 6 to
+    // that of cycle 14 in RUN, and in wake-up closed half a cycle after the
+    // header.
+    always @(negedge clk) if (checking) begin : hold_switch_step
+        bit held_now;
+
+        held_now = pd || !rst_n || ref_release < SYNC_EDGES;
+        if (pd || !rst_n)
+            ref_switch = 1'b0;
+        else if (ref_mode == REF_RUN && (ref_cycle == 6 || ref_cycle == CONVERSION - 1))
+            ref_switch = !held_now && ref_cycle != 6;
+        else if (ref_mode == REF_WAKE)
+            ref_switch = !held_now && ref_count >= PIN_WAIT + 1;
+
         #1;
-        if (!counted(hold_en === ref_hold && rail_en === ref_hold))
-            fail($sformatf("HOLD_EN %b RAIL_EN %b after a falling edge, plan %b", hold_en, rail_en, ref_hold));
+        if (!counted(hold_en === ref_switch && rail_en === ref_hold))
+            fail($sformatf("HOLD_EN %b RAIL_EN %b after a falling edge, plan %b and %b",
+                           hold_en, rail_en, ref_switch, ref_hold));
     end
 
     // =========================================================================
@@ -313,7 +329,7 @@ module sar_sequencer_tb;
     longint     sampling_ps   = 0;
     longint     decision_edge_ps = -1;
     longint     abort_ps      = 0;
-    longint     hold_rise_ps  = 0;
+    longint     rail_rise_ps  = 0;
     longint     sample_change_ps = 0;
     longint     sample_rise_ps   = 0;
     longint     plate_step_ps = -1;
@@ -333,7 +349,7 @@ module sar_sequencer_tb;
         if (sample === 1'b1) sample_rise_ps = $time;
     end
 
-    always @(posedge hold_en) hold_rise_ps = $time;
+    always @(posedge rail_en) rail_rise_ps = $time;
 
     // sampling instant
     always @(negedge sample) if (checking) begin
@@ -344,7 +360,7 @@ module sar_sequencer_tb;
                         $sformatf("plates not all on VREFR at the sampling instant (P %b, N %b)", dac_p, dac_n));
             expect_true($time - sample_rise_ps >= TRACK_HALVES * HALF,
                         $sformatf("tracking of %0d ps, plan %0d", $time - sample_rise_ps, TRACK_HALVES * HALF));
-            expect_true($time - hold_rise_ps >= (RESTORE - 1 + WAKE_CYCLES) * PERIOD,
+            expect_true($time - rail_rise_ps >= (RESTORE - 1 + WAKE_CYCLES) * PERIOD,
                         "sampling before the wake-up recharge ended");
             if (!disturbed && conv_whole)
                 expect_true($time - sampling_ps == CONVERSION * PERIOD,
@@ -370,6 +386,7 @@ module sar_sequencer_tb;
             decision_pending = -1;
         end
         ref_hold    = 1'b0;
+        ref_switch  = 1'b0;
         ref_release = 0;
         if (!rst_n) begin ref_mode = REF_SLEEP; ref_count = 0; ref_cycle = 0; end
         #1;
@@ -578,11 +595,13 @@ module sar_sequencer_tb;
     // alone; decision 10 at the falling edge of cycle 14; the register that
     // clears the pairs at those of cycles 3 and 14 and of the last park
     // cycle; the park and restore registers, two groups a clock, at every
-    // falling edge of park and wake-up; the park counter at every rising
-    // edge that ends a park cycle. Nothing else.
-    localparam int GATED = 17;
+    // falling edge of park and wake-up; the hold switch at every falling edge
+    // of wake-up and at those of cycles 6 and 14; the park counter at every
+    // rising edge that ends a park cycle. Nothing else.
+    localparam int GATED = 18;
 
-    wire [GATED-1:0] gated_clocks = {dut.sequencer.plate_clk, dut.sequencer.keep_clk,
+    wire [GATED-1:0] gated_clocks = {dut.sequencer.hold_clk,
+                                     dut.sequencer.plate_clk, dut.sequencer.keep_clk,
                                      dut.sequencer.end_clk, dut.sequencer.decision_clk};
     wire             park_clk     = dut.sequencer.park_clk;
 
@@ -597,6 +616,7 @@ module sar_sequencer_tb;
             12, 13, 14, 15, 16:
                      gated_name = $sformatf("park and restore of groups %0d and %0d",
                                             2 * (index - 12), 2 * (index - 12) + 1);
+            17:      gated_name = "hold switch";
             default: gated_name = $sformatf("decision %0d", index);
         endcase
     endfunction
@@ -629,8 +649,9 @@ module sar_sequencer_tb;
             due[k] = running && ref_cycle == 4 + k;
         due[10] = running && ref_cycle == CONVERSION - 1;
         due[11] = park_last || (running && (ref_cycle == CONVERSION - 1 || ref_cycle == 3));
-        for (int i = 12; i < GATED; i++)
+        for (int i = 12; i < 17; i++)
             due[i] = (ref_mode == REF_PARK || ref_mode == REF_WAKE);
+        due[17] = ref_mode == REF_WAKE || (running && (ref_cycle == 6 || ref_cycle == CONVERSION - 1));
         if (!rst_n) due = '0;
         #2;
         if (!counted(gated_ticked == due, GATED))
@@ -806,6 +827,7 @@ module sar_sequencer_tb;
         ref_count   = 0;
         ref_release = 0;
         ref_hold    = 1'b0;
+        ref_switch  = 1'b0;
         stable_p    = dac_p;
         stable_n    = dac_n;
         checking    = 1'b1;
