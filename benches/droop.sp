@@ -76,8 +76,11 @@ let time_window = time_end - 10u
 save v(vdd) v(pd) v(vref_pin) v(vrefh) v(vrefr)
 save @n.xref.xhold.nsg13_lv_pmos[ise] @c.xref.cwvrefh[i]
 save @c.xref.xdecap1.c1[i] @c.xref.xdecap2.c1[i] @c.xref.xdecap3.c1[i] @c.xref.xdecap4.c1[i] @c.xref.xdecap5.c1[i] @c.xref.xdecap6.c1[i] @c.xref.xdecap7.c1[i] @c.xref.xdecap8.c1[i]
-save @c.xref.xrailcap.c1[i] @c.xref.cwvrefr[i]
 save @c.xref.xdecap9.c1[i] @c.xref.xdecap10.c1[i] @c.xref.xdecap11.c1[i] @c.xref.xdecap12.c1[i] @c.xref.xdecap13.c1[i] @c.xref.xdecap14.c1[i] @c.xref.xdecap15.c1[i] @c.xref.xdecap16.c1[i]
+save @c.xref.xdecap17.c1[i] @c.xref.xdecap18.c1[i] @c.xref.xdecap19.c1[i] @c.xref.xdecap20.c1[i] @c.xref.xdecap21.c1[i] @c.xref.xdecap22.c1[i] @c.xref.xdecap23.c1[i] @c.xref.xdecap24.c1[i]
+save @c.xref.xdecap25.c1[i] @c.xref.xdecap26.c1[i] @c.xref.xdecap27.c1[i] @c.xref.xdecap28.c1[i] @c.xref.xdecap29.c1[i] @c.xref.xdecap30.c1[i] @c.xref.xdecap31.c1[i] @c.xref.xdecap32.c1[i]
+save @c.xref.xdecap33.c1[i] @c.xref.xdecap34.c1[i] @c.xref.xdecap35.c1[i] @c.xref.xdecap36.c1[i] @c.xref.xdecap37.c1[i] @c.xref.xdecap38.c1[i] @c.xref.xdecap39.c1[i] @c.xref.xdecap40.c1[i]
+save @c.xref.xrailcap.c1[i] @c.xref.cwvrefr[i]
 
 tran 50n 51.3u
 wrdata droop.txt v(vrefh) v(vrefr)
@@ -91,6 +94,9 @@ wrdata droop.txt v(vrefh) v(vrefr)
 let hold_out   = -@n.xref.xhold.nsg13_lv_pmos[ise]
 let charging   = @c.xref.xdecap1.c1[i] + @c.xref.xdecap2.c1[i] + @c.xref.xdecap3.c1[i] + @c.xref.xdecap4.c1[i] + @c.xref.xdecap5.c1[i] + @c.xref.xdecap6.c1[i] + @c.xref.xdecap7.c1[i] + @c.xref.xdecap8.c1[i]
 let charging   = charging + @c.xref.xdecap9.c1[i] + @c.xref.xdecap10.c1[i] + @c.xref.xdecap11.c1[i] + @c.xref.xdecap12.c1[i] + @c.xref.xdecap13.c1[i] + @c.xref.xdecap14.c1[i] + @c.xref.xdecap15.c1[i] + @c.xref.xdecap16.c1[i]
+let charging   = charging + @c.xref.xdecap17.c1[i] + @c.xref.xdecap18.c1[i] + @c.xref.xdecap19.c1[i] + @c.xref.xdecap20.c1[i] + @c.xref.xdecap21.c1[i] + @c.xref.xdecap22.c1[i] + @c.xref.xdecap23.c1[i] + @c.xref.xdecap24.c1[i]
+let charging   = charging + @c.xref.xdecap25.c1[i] + @c.xref.xdecap26.c1[i] + @c.xref.xdecap27.c1[i] + @c.xref.xdecap28.c1[i] + @c.xref.xdecap29.c1[i] + @c.xref.xdecap30.c1[i] + @c.xref.xdecap31.c1[i] + @c.xref.xdecap32.c1[i]
+let charging   = charging + @c.xref.xdecap33.c1[i] + @c.xref.xdecap34.c1[i] + @c.xref.xdecap35.c1[i] + @c.xref.xdecap36.c1[i] + @c.xref.xdecap37.c1[i] + @c.xref.xdecap38.c1[i] + @c.xref.xdecap39.c1[i] + @c.xref.xdecap40.c1[i]
 let charging   = charging + @c.xref.cwvrefh[i]
 let decap_out  = -charging
 let header_out = -hold_out - charging

@@ -15,11 +15,12 @@
 XPDN   awake      pd       vss         vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 XPDP   awake      pd       vdd         vdd  sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 
-* hold gate NAND, 60 fF load, off in 0.6 ns at ss_cold
-XHGP1  hold_gate  hold_en  vdd         vdd  sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XHGP2  hold_gate  awake    vdd         vdd  sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XHGN1  hold_gate  hold_en  hold_stack  vss  sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XHGN2  hold_stack awake    vss         vss  sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+* hold gate NAND, 250 fF load; it toggles every conversion and must open
+* the switch well inside the half cycle before decision 3
+XHGP1  hold_gate  hold_en  vdd         vdd  sg13_lv_pmos w=3u    l=0.13u ng=1 as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
+XHGP2  hold_gate  awake    vdd         vdd  sg13_lv_pmos w=3u    l=0.13u ng=1 as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
+XHGN1  hold_gate  hold_en  hold_stack  vss  sg13_lv_nmos w=3u    l=0.13u ng=1 as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
+XHGN2  hold_stack awake    vss         vss  sg13_lv_nmos w=3u    l=0.13u ng=1 as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
 
 * header gate NAND, 200 fF load
 * Weak pull-ups open the header over about 40 ns, so most of its channel
@@ -36,10 +37,13 @@ XRGN2  rail_stack awake    vss         vss  sg13_lv_nmos w=2u    l=0.13u ng=1 as
 * Body on vdd: the reverse body bias holds the 0.9 V across it off in
 * power-down, and its well hangs on no node of the reference. A well on vrefh
 * would lose the body bias and leak from vrefh to the pin side and substrate.
-* Width for 150 ohm at ss_cold with margin (118 ohm); four 9 um fingers, vrefh
-* on the two inner diffusions, the pin on the outer three. vrefh is the source
-* so that the model keeps its terminal order through power-down.
-XHOLD  vref   hold_gate  vrefh  vdd    sg13_lv_pmos w=36u   l=0.13u ng=4  as=6.84p  ad=9.54p  ps=37.52u  pd=56.12u
+* The switch closes only from the falling edge of cycle 14 to that of cycle 6,
+* so the pin must return a conversion's charge within that span. About
+* 30 ohm at ss_cold leaves the 200 ohm source to set the recharge time; what
+* a conversion leaves on the rail at the next one's decisions shifts its gain.
+* Sixteen 9 um fingers, vrefh on the eight inner source diffusions. vrefh is
+* the source so that the model keeps its terminal order through power-down.
+XHOLD  vref   hold_gate  vrefh  vdd    sg13_lv_pmos w=144u  l=0.13u ng=16 as=27.36p ad=30.06p ps=150.08u pd=168.68u
 
 * -----------------------------------------------------------------------------
 * Header
@@ -56,31 +60,59 @@ XHEADER vrefr rail_gate  vrefh  vrefh  sg13_lv_pmos w=120u  l=0.13u ng=12 as=25.
 * -----------------------------------------------------------------------------
 * Decoupling
 * -----------------------------------------------------------------------------
-* 100 pF on vrefh in sixteen 6.25 pF units, under the generator's 8 pF limit
-XDECAP1  vrefh vss cap_cmim w=64.5u l=64.5u
-XDECAP2  vrefh vss cap_cmim w=64.5u l=64.5u
-XDECAP3  vrefh vss cap_cmim w=64.5u l=64.5u
-XDECAP4  vrefh vss cap_cmim w=64.5u l=64.5u
-XDECAP5  vrefh vss cap_cmim w=64.5u l=64.5u
-XDECAP6  vrefh vss cap_cmim w=64.5u l=64.5u
-XDECAP7  vrefh vss cap_cmim w=64.5u l=64.5u
-XDECAP8  vrefh vss cap_cmim w=64.5u l=64.5u
-XDECAP9  vrefh vss cap_cmim w=64.5u l=64.5u
-XDECAP10 vrefh vss cap_cmim w=64.5u l=64.5u
-XDECAP11 vrefh vss cap_cmim w=64.5u l=64.5u
-XDECAP12 vrefh vss cap_cmim w=64.5u l=64.5u
-XDECAP13 vrefh vss cap_cmim w=64.5u l=64.5u
-XDECAP14 vrefh vss cap_cmim w=64.5u l=64.5u
-XDECAP15 vrefh vss cap_cmim w=64.5u l=64.5u
-XDECAP16 vrefh vss cap_cmim w=64.5u l=64.5u
+* 250 pF on vrefh in forty 6.25 pF units, under the generator's 8 pF limit.
+* The rail is isolated from the pin through decisions 3 to 10, and each group
+* that falls then draws on it; 100 pF let the small groups' draws on an
+* unswitched side cost missing codes near both ends of the range, and the
+* early groups' code-dependent draws bend the transfer by their share of it.
+XDECAP1   vrefh vss cap_cmim w=64.5u l=64.5u
+XDECAP2   vrefh vss cap_cmim w=64.5u l=64.5u
+XDECAP3   vrefh vss cap_cmim w=64.5u l=64.5u
+XDECAP4   vrefh vss cap_cmim w=64.5u l=64.5u
+XDECAP5   vrefh vss cap_cmim w=64.5u l=64.5u
+XDECAP6   vrefh vss cap_cmim w=64.5u l=64.5u
+XDECAP7   vrefh vss cap_cmim w=64.5u l=64.5u
+XDECAP8   vrefh vss cap_cmim w=64.5u l=64.5u
+XDECAP9   vrefh vss cap_cmim w=64.5u l=64.5u
+XDECAP10  vrefh vss cap_cmim w=64.5u l=64.5u
+XDECAP11  vrefh vss cap_cmim w=64.5u l=64.5u
+XDECAP12  vrefh vss cap_cmim w=64.5u l=64.5u
+XDECAP13  vrefh vss cap_cmim w=64.5u l=64.5u
+XDECAP14  vrefh vss cap_cmim w=64.5u l=64.5u
+XDECAP15  vrefh vss cap_cmim w=64.5u l=64.5u
+XDECAP16  vrefh vss cap_cmim w=64.5u l=64.5u
+XDECAP17  vrefh vss cap_cmim w=64.5u l=64.5u
+XDECAP18  vrefh vss cap_cmim w=64.5u l=64.5u
+XDECAP19  vrefh vss cap_cmim w=64.5u l=64.5u
+XDECAP20  vrefh vss cap_cmim w=64.5u l=64.5u
+XDECAP21  vrefh vss cap_cmim w=64.5u l=64.5u
+XDECAP22  vrefh vss cap_cmim w=64.5u l=64.5u
+XDECAP23  vrefh vss cap_cmim w=64.5u l=64.5u
+XDECAP24  vrefh vss cap_cmim w=64.5u l=64.5u
+XDECAP25  vrefh vss cap_cmim w=64.5u l=64.5u
+XDECAP26  vrefh vss cap_cmim w=64.5u l=64.5u
+XDECAP27  vrefh vss cap_cmim w=64.5u l=64.5u
+XDECAP28  vrefh vss cap_cmim w=64.5u l=64.5u
+XDECAP29  vrefh vss cap_cmim w=64.5u l=64.5u
+XDECAP30  vrefh vss cap_cmim w=64.5u l=64.5u
+XDECAP31  vrefh vss cap_cmim w=64.5u l=64.5u
+XDECAP32  vrefh vss cap_cmim w=64.5u l=64.5u
+XDECAP33  vrefh vss cap_cmim w=64.5u l=64.5u
+XDECAP34  vrefh vss cap_cmim w=64.5u l=64.5u
+XDECAP35  vrefh vss cap_cmim w=64.5u l=64.5u
+XDECAP36  vrefh vss cap_cmim w=64.5u l=64.5u
+XDECAP37  vrefh vss cap_cmim w=64.5u l=64.5u
+XDECAP38  vrefh vss cap_cmim w=64.5u l=64.5u
+XDECAP39  vrefh vss cap_cmim w=64.5u l=64.5u
+XDECAP40  vrefh vss cap_cmim w=64.5u l=64.5u
 
 * 5 pF on vrefr, beside the drivers
 XRAILCAP vrefr vss cap_cmim w=57.7u l=57.7u
 
 * wire loads, estimated
-CWVREFH  vrefh      vss  200f
+CWVREFH  vrefh      vss  500f
 CWVREFR  vrefr      vss  100f
-CWHOLDG  hold_gate  vss  10f
+CWHOLDG  hold_gate  vss  30f
 CWRAILG  rail_gate  vss  20f
 
 .ends reference_hold
