@@ -367,10 +367,10 @@ routed delays, and were not redone.
      - schematic
    * - cdac_settle (own row of the CDAC)
      - at most 0.25 LSB
-     - 0.0072
-     - 0.0094
-     - 0.0068
-     - extracted CDAC, routed delays
+     - 0.0054
+     - 0.0060
+     - 0.0041
+     - extracted CDAC, routed delays, `signoff sim`
 
 The own rows decide_mid (1.40, 1.72 and 1.22 ns, at most 2.2 ns),
 comparator_window (2.69 ns, at least 2.58 ns) and dac_settle_window
@@ -634,12 +634,15 @@ left.
 ========
 
 The CDAC side is drawn by a Magic script from the kit's cap_cmim and MOSFET
-generators and is the one drawn block. Its cell measures 114.04 x 89.63 um
-and holds 512 units on a pitch of 3.28 by 3.04 um in an array of 32 by 16,
+generators and is the one drawn block. Its cell measures 114.04 x 100.41 um
+and holds 512 units on a pitch of 3.28 by 3.52 um in an array of 32 by 16,
 every group common-centroid about the array's centre, inside a ring of
 100 grounded dummy units, with the ten drivers along the lower edge. The
 kit's KLayout DRC deck finds no error and LVS matches (signoff/cdac.toml,
-the clean-clone .ci/run of 24 December 2026). The extraction gives 24.5 fF from a top plate to VSS.
+`signoff run --only drc,lvs`). The extraction gives 29.4 fF from a top plate
+to VSS and 487 fF of coupling between the bottom plates of different groups
+of a side; tracks of different groups on one layer stand at least 1.44 um
+apart, on Metal1 to Metal3, and plates 0.72 um apart in a column.
 
 .. image:: plots/cdac_layout.png
 

@@ -503,6 +503,34 @@ CDAC side (Magic, the kit's KLayout deck and the sign-off's LVS).
        driver and its bus line.
      - Three cuts a via and 1.14 um risers: 14 ohm, 0.171 LSB. The sign-off
        extracts capacitance only and reads 0.054 LSB there.
+   * - The drawn side coupled 964 fF between the bottom plates of different
+       groups, 211 fF of it from the 40-unit group, whose own MIM is 164 fF;
+       every group that falls during decisions 3 to 10 charges its coupling
+       to the groups still on VREFR from the rail.
+     - Extractions with one kind of capacitance at a time: Metal3 edges gave
+       397 fF, from tracks of up to five groups 0.62 um apart; Metal5 edges
+       312 fF, mostly plates 0.24 um apart in a column and 0.48 um in a row;
+       Metal4 edges 131 fF, mostly bus lines 0.24 um apart; overlaps between
+       layers 124 fF.
+     - Tracks on Metal1 to Metal3, at least 1.44 um apart on each layer, rows
+       at 3.52 um, bus lines at 0.93 um and the small groups' drivers in the
+       middle of the row: 487 fF, 92 fF from the 40-unit group, with the cell
+       12 % larger and 374 fF from the bottom plates to VSS against 182 fF.
+   * - The wider row pitch moved units between groups.
+     - The group map deals quadrant cells by their distance from the centre,
+       which the row pitch changes; one column then held three small groups.
+     - The map's order keeps the 3.04 um row pitch it was made on.
+   * - V1.c and V1.c1 at each Via1 of the Metal1 tracks.
+     - A 0.2 um Via1 box leaves 5 nm of Metal1 around the cut.
+     - A 0.3 by 0.4 um Metal1 pad at each Via1.
+   * - cdac_settle at the slow-hot crossing stopped at the operating point
+       with the new array (timestep too small at vref_pin); the sign-off
+       corners and the earlier array ran.
+     - Newton's iterations did not converge within ngspice's default 100,
+       and gmin and source stepping then failed; only the capacitors of
+       the extracted netlist, and so the matrix order, had changed.
+     - itl1=500 in the crossings' configuration: 0.0087 LSB, against 0.0195
+       LSB for the earlier array.
 
 5 Sequencer
 ===========

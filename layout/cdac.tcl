@@ -26,6 +26,9 @@ set driver_sizes {
 set finger_max    3.0
 # Each driver owns a slot this wide, room for a PMOS four times its width above.
 set driver_pitch  10.0
+# Drivers from left to right. The small groups' units sit near the array's
+# centre, so their drivers stand there too and their bus lines stay short.
+set driver_order  {0 2 6 7 8 9 5 4 3 1}
 
 # -----------------------------------------------------------------------------
 # Array geometry
@@ -33,15 +36,31 @@ set driver_pitch  10.0
 set columns       32
 set rows          16
 set pitch_x       3.28   ;# TopMetal1 stripe 1.64 and space 1.64 (TM1.a, TM1.b)
-set pitch_y       3.04   ;# Metal5 plate 2.8 and wide-metal space 0.24
+set pitch_y       3.52   ;# Metal5 plate 2.8 and space 0.72
+# Metal5 edges coupled 312 fF between groups with plates 0.24 um apart in a
+# column, 178 fF at 0.72 um (extraction, nominal, one side).
+# The group map deals cells by their distance from the centre; it keeps the
+# 3.04 um rows it was made on, since the wider rows reorder the distances.
+set map_pitch_y   3.04
 set unit_side     1.6    ;# MIM side, under the generator's 2 um default
 set plate_half    1.4    ;# Metal5 encloses the MIM by 0.6 (MIM.c)
 set stripe_half   0.82   ;# TopMetal1 over a unit, 1.64 wide
 set landing_y    -1.1    ;# Via4 to the bottom plate, beside the MIM
 
-# Track positions under a column in order of use; up to four tracks keep
-# 0.62 um apart.
-set slot_offsets  {1.23 -1.23 0.41 -0.41 0.82 -0.82}
+# Track slots under a column: offset from its centre and layer, mirrored in
+# the left half. Metal3 tracks of up to five groups 0.62 um apart coupled
+# 397 fF between groups; with each layer's tracks 1.44 um apart or more,
+# tracks couple about 104 fF. The 240 and 64 groups run on Metal3, the 128
+# group alone on Metal2, and the other groups on Metal1, at most two a column.
+set large_slots {
+    b0    { 0.41  m3}
+    b1    { 1.23  m2}
+    b2    {-1.23  m3}
+}
+set small_slots {
+          {-0.41  m1}
+          { 0.82  m1}
+}
 
 # The top-plate bus and the ring rows stand back from the array, because
 # TopMetal1 and Metal5 on vss near the top plate add to its parasitic load.
@@ -61,9 +80,11 @@ set centre_quad {
     16 7 b8
     15 8 b8
 }
-# Bus lines from the top; long lines alternate with short ones so that the
-# large groups' lines are not neighbours.
-set bus_order {b0 b9 b1 b8 b2 b7 b3 b6 b4 b5 vrefr}
+# Bus lines from the top, vrefr last, 0.93 um apart. The large groups' lines
+# come first, so that their tracks cross few other lines; the short lines
+# of the 2, 1 and 4-unit groups stand between the longer ones.
+set bus_order {b0 b1 b2 b9 b3 b8 b6 b7 b4 b5 vrefr}
+set bus_pitch 0.93
 
 # -----------------------------------------------------------------------------
 # Drawing helpers
@@ -149,13 +170,13 @@ proc deal {cells groups owner} {
 }
 
 proc assign_quadrant {} {
-    global quadrant_groups pitch_x pitch_y
+    global quadrant_groups pitch_x map_pitch_y
     set classes {corner {} column {} row {} inner {}}
     for {set i 0} {$i < 16} {incr i} {
         for {set j 0} {$j < 8} {incr j} {
             if {$i == 0 && $j == 0} continue
             set x [expr {($i + 0.5) * $pitch_x}]
-            set y [expr {($j + 0.5) * $pitch_y}]
+            set y [expr {($j + 0.5) * $map_pitch_y}]
             set cell [list $i $j [expr {$x * $x + $y * $y}] [expr {atan2($y, $x)}]]
             if {$i == 15 && $j == 7} {
                 dict lappend classes corner $cell
@@ -253,9 +274,10 @@ proc make_unit {} {
     cut via4 0 $landing_y
     rect m4 -0.4 [expr {$landing_y - 0.1}] 0.4 [expr {$landing_y + 0.1}]
 
-    # The landing widens into a Metal4 shield under the gap below the plate,
-    # where the TopMetal1 stripe would otherwise see the Metal3 tracks of
-    # other groups.
+    # The landing widens into a Metal4 shield under the upper part of the gap
+    # below the plate, where the TopMetal1 stripe would otherwise see the
+    # tracks of other groups. Reaching further, it coupled to the plate below
+    # more than the stripe's spread of coupling by group gained.
     rect m4 -0.92 -1.7 0.92 [expr {$landing_y + 0.1}]
 }
 
@@ -305,8 +327,22 @@ proc fingers_for {width} {
 # -----------------------------------------------------------------------------
 # Array
 # -----------------------------------------------------------------------------
+# Via3 from Metal4 down to a track's layer. The Metal2 and Metal3 pads are
+# 0.76 um long for their minimum area (M2.d, M3.d), and the Metal1 pad wider
+# than a track for the enclosure of Via1 (V1.c, V1.c1).
+proc drop {x y layer} {
+    cut via3 $x $y
+    if {$layer eq "m3"} return
+    rect m3 [expr {$x - 0.1}] [expr {$y - 0.38}] [expr {$x + 0.1}] [expr {$y + 0.38}]
+    cut via2 $x $y
+    if {$layer eq "m2"} return
+    rect m2 [expr {$x - 0.1}] [expr {$y - 0.38}] [expr {$x + 0.1}] [expr {$y + 0.38}]
+    rect m1 [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {$x + 0.15}] [expr {$y + 0.2}]
+    cut via1 $x $y
+}
+
 proc draw_array {net} {
-    global columns rows stripe_half landing_y slot_offsets bus_gap pitch_y
+    global columns rows stripe_half landing_y large_slots small_slots bus_gap pitch_y
 
     # units
     for {set column 0} {$column < $columns} {incr column} {
@@ -327,27 +363,33 @@ proc draw_array {net} {
                 }
             }
         }
-        if {[llength $present] > [llength $slot_offsets]} {
-            error "column $column needs [llength $present] tracks"
-        }
         set side [expr {$column < 16 ? -1 : 1}]
-        foreach name $present offset [lrange $slot_offsets 0 [expr {[llength $present] - 1}]] {
-            dict set tracks $column,$name [expr {[column_x $column] + $side * $offset}]
+        set free $small_slots
+        foreach name $present {
+            if {[dict exists $large_slots $name]} {
+                lassign [dict get $large_slots $name] offset layer
+            } elseif {[llength $free] > 0} {
+                lassign [lindex $free 0] offset layer
+                set free [lrange $free 1 end]
+            } else {
+                error "column $column needs more than [llength $small_slots] small slots"
+            }
+            dict set tracks $column,$name [list [expr {[column_x $column] + $side * $offset}] $layer]
         }
     }
 
-    # unit to track: Metal4 stub and Via3
+    # unit to track: Metal4 stub and vias
     set track_top [dict create]
     for {set column 0} {$column < $columns} {incr column} {
         set x0 [column_x $column]
         for {set row 0} {$row < $rows} {incr row} {
             set name [dict get $net $column,$row]
-            set xs [dict get $tracks $column,$name]
+            lassign [dict get $tracks $column,$name] xs layer
             set y [expr {[row_y $row] + $landing_y}]
             set left [expr {min($x0 - 0.4, $xs - 0.15)}]
             set right [expr {max($x0 + 0.4, $xs + 0.15)}]
             rect m4 $left [expr {$y - 0.1}] $right [expr {$y + 0.1}]
-            cut via3 $xs $y
+            drop $xs $y $layer
             dict set track_top $column,$name $y
         }
     }
@@ -355,12 +397,13 @@ proc draw_array {net} {
     # tracks down to the bus lines
     set line_y [bus_lines]
     set reach [dict create]
-    dict for {key xs} $tracks {
+    dict for {key track} $tracks {
         lassign [split $key ,] column name
+        lassign $track xs layer
         set top [expr {[dict get $track_top $key] + 0.15}]
         set bottom [expr {[dict get $line_y $name] - 0.15}]
-        rect m3 [expr {$xs - 0.1}] $bottom [expr {$xs + 0.1}] $top
-        cut via3 $xs [dict get $line_y $name]
+        rect $layer [expr {$xs - 0.1}] $bottom [expr {$xs + 0.1}] $top
+        drop $xs [dict get $line_y $name] $layer
         dict lappend reach $name $xs
     }
 
@@ -439,15 +482,15 @@ proc topvia {x y} {
 # -----------------------------------------------------------------------------
 # Bottom-plate bus
 # -----------------------------------------------------------------------------
-# Metal4 lines under the ring: tracks come down on Metal3, driver risers up on
-# Metal5, so the two never cross on one layer.
+# Metal4 lines under the ring: tracks come down on Metal1 to Metal3, driver
+# risers up on Metal5, so the two never cross on one layer.
 proc bus_lines {} {
-    global bus_order plate_half
+    global bus_order bus_pitch plate_half
     set lines [dict create]
     set y [expr {$::ring_bottom_y - $plate_half - 0.8}]
     foreach name $bus_order {
         dict set lines $name $y
-        set y [expr {$y - 0.62}]
+        set y [expr {$y - $bus_pitch}]
     }
     return $lines
 }
@@ -485,13 +528,13 @@ proc driver_levels {} {
 }
 
 proc draw_drivers {} {
-    global driver_sizes driver_pitch
+    global driver_sizes driver_pitch driver_order
     set level [driver_levels]
     set line_y [bus_lines]
     set reach [dict create]
 
     foreach {driver wn wp} $driver_sizes {
-        set x0 [expr {($driver - 4.5) * $driver_pitch}]
+        set x0 [expr {([lsearch $driver_order $driver] - 4.5) * $driver_pitch}]
         lassign [fingers_for $wn] nfn wfn
         lassign [fingers_for $wp] nfp wfp
         # The driver reaches 1.0 um left of its widest device (input) and

@@ -46,7 +46,7 @@ clean clone, except where a `signoff sim` run or `make mismatch` is named.
 | top_plate_high (own row) | at most 1.14 V | 1.106, 1.099, 1.116 V | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks |
 | reset_plate_low (own row) | at least -0.25 V | -0.053, -0.031, -0.071 V | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks |
 | reset_plate_high (own row) | at most 1.14 V | 1.036, 1.035, 1.036 V | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks |
-| cdac_settle (own row of the CDAC), routed delays | at most 0.25 LSB | 0.0072, 0.0094, 0.0068 LSB | tt, ss_cold, ff_hot | extracted CDAC, schematic blocks |
+| cdac_settle (own row of the CDAC), routed delays | at most 0.25 LSB | 0.0054, 0.0060, 0.0041 LSB (`signoff sim`) | tt, ss_cold, ff_hot | extracted CDAC, schematic blocks |
 | droop over 50 us | at most 0.9 mV | 0.072 mV (1.14 V); -0.192 mV, a rise (1.26 V) | ff_hot | extracted CDAC, schematic blocks |
 | pd_current (stretch) | at most 2 uA | 0.102, 0.017, 0.560 uA | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks |
 | analog_power (stretch) | at most 0.7 mW | 0.0780 mW (VDD 46.0 uA, VREF 25.4 uA) | tt | extracted CDAC, schematic blocks |
@@ -175,16 +175,25 @@ cdac_settle row on the extracted netlist at every corner. Every bench of
 signoff/sar_adc.toml simulates the extracted CDAC in place of its schematic.
 The picture is doc/plots/cdac_layout.png, made by `make plots`.
 
-The units sit in an array of 32 by 16 on a pitch of 3.28 by 3.04 um. Every
+The units sit in an array of 32 by 16 on a pitch of 3.28 by 3.52 um. Every
 group is built from quads mirrored about both axes of the array, so its
 centroid is the array's centre; the 2-unit group, the 1-unit group and the
 dummy unit on VREFR share the centre quad. A ring of 100 dummy units with
 both plates on VSS surrounds the array, and edge cells are shared among the
 groups in proportion to their size. The top plate runs on TopMetal1 stripes,
-one per column. The bottom plates drop under their own Metal5 to Metal3
-tracks and Metal4 lines, which the plates shield from the top plate, and the
-drivers stand in a row along the lower edge with continuous substrate and
-well ties.
+one per column. Each bottom plate drops through Via4 to a Metal4 stub and
+runs down its column on a track to a Metal4 bus line; the plates shield the
+stubs and tracks from the top plate, and the drivers stand in a row along
+the lower edge with continuous substrate and well ties.
+
+The layout keeps the bottom plates of different groups apart, since every
+group that falls charges its coupling to the groups still on VREFR from the
+rail. Each layer keeps its tracks at least 1.44 um apart: the 240 and 64-unit
+groups run on Metal3, the 128-unit group alone on Metal2, and the smaller
+groups on Metal1, at most two a column. Plates stand 0.72 um apart in a
+column and 0.48 um in a row, and the bus lines 0.55 um apart. The drivers of
+the small groups, whose units sit near the array's centre, stand in the
+middle of the row, so that their bus lines stay short.
 
 The extracted figures below come from build/extracted/cdac.spice of
 `signoff extract signoff/cdac.toml cdac` (extracted layout, nominal
@@ -192,11 +201,19 @@ capacitance).
 
 | Figure | Value |
 |---|---|
-| Cell size | 114.04 x 89.63 um (10221 um2) |
-| Top plate to VSS | 24.5 fF (1.2 % of a side) |
+| Cell size | 114.04 x 100.41 um (11451 um2) |
+| Top plate to VSS | 29.4 fF (1.4 % of a side) |
 | Top plate to VDD and the driver inputs | 0 fF |
-| Top plate to each bottom plate beyond the MIM devices | 0.276 to 0.284 fF a unit, about 6.7 % of every group's weight |
-| Bottom plate to bottom plate | 964 fF in all, 254 fF between the 240 and 128 groups |
+| Top plate to each bottom plate beyond the MIM devices | 0.318 to 0.326 fF a unit, about 7.8 % of every group's weight |
+| Bottom plate to bottom plate | 487 fF in all, 135 fF between the 240 and 128 groups |
+| Bottom plates to VSS | 374 fF in all |
+
+The next table gives each group's coupling to the bottom plates of all other
+groups of its side, from the same extraction.
+
+| Group (units) | 240 | 128 | 64 | 40 | 16 | 8 | 8 | 4 | 2 | 1 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Coupling to other groups (fF) | 323.7 | 228.0 | 192.3 | 92.5 | 47.0 | 30.6 | 32.0 | 16.0 | 6.4 | 6.3 |
 
 The script rules/layout_rules.py measures two of the kit's rules on the
 drawn cell by itself, apart from the kit's deck that the sign-off runs:
@@ -254,8 +271,12 @@ its 2.2 ns rows (`signoff sim corners/crossings.toml comparator --corner
 ss_hot --samples 30`, schematic). With the CDAC drivers 1.5 times wider,
 cdac_settle there gives 0.054 LSB in a 2.5 ns window and 0.109 LSB in
 2.2 ns (delays set by hand, extracted CDAC, capacitance only); with the wire
-resistance extracted as well it gives 0.171 LSB in 2.5 ns. The other
-crossings' block benches were not rerun with the faster blocks.
+resistance extracted as well it gives 0.171 LSB in 2.5 ns. With the
+bottom-plate coupling cut from 964 to 487 fF a side, cdac_settle there gives
+0.0087 LSB in the routed 2.98 ns window, against 0.0195 LSB before
+(`signoff sim corners/cdac_crossings.toml cdac_settle --corner ss_hot`,
+extracted CDAC). The other crossings' block benches were not rerun with the
+faster blocks.
 
 Every block works at every crossing of the table and meets the limits of
 its rows. The
