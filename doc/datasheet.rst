@@ -35,7 +35,7 @@ The signal path is sketched below.
                               | cdac     +--[comparator]-- Q, QB -+
    VINN --[bootstrap_switch]--+-- TOPN --+                        |
                                 ^ bottom plates, drivers on VREFR |
-   VREF --[reference_hold]--- VREFH (100 pF) --- header --- VREFR |
+   VREF --[reference_hold]--- VREFH (250 pF) --- header --- VREFR |
               ^ PD directly, HOLD_EN, RAIL_EN                     |
    CLK, RST_N, PD -------------------------------------> [sar_sequencer]
 
@@ -59,8 +59,8 @@ The blocks are listed below.
      - PMOS-input StrongARM with a current-limited tail and a NOR SR latch
    * - Reference hold
      - circuits/reference_hold.sp
-     - PMOS hold switch from VREF to VREFH, 100 pF decoupling, PMOS header
-       to VREFR with 5 pF
+     - PMOS hold switch from VREF to VREFH (about 30 ohm), 250 pF
+       decoupling, PMOS header to VREFR with 5 pF
    * - Sequencer
      - rtl/sar_sequencer.sv
      - conversion timing, decision register, weights, power-down and wake-up
@@ -144,6 +144,16 @@ return to the reference rail. DOUT and DONE change at the start of the next
 conversion's cycle 0. The decisions, their groups, their output weights and
 the error that later decisions absorb are given below.
 
+The hold switch is open from the falling edge of cycle 6 to that of cycle 14,
+so the reference pin does not recharge the rail while decisions 3 to 10 are
+made, of which only 4 and 5 have redundancy. Through those
+decisions the rail moves only by the charge of the groups that fall there,
+0.45 to 1.16 mV at tt by a capacitive-network analysis of the extracted CDAC
+and the 250 pF rail (not a sign-off figure). The pin returns a conversion's
+charge in the seven cycles the switch is closed, so part of it is left for the
+next conversion, whose gain it lowers by about 1.1 LSB at full scale after a
+code near mid-scale (same analysis).
+
 .. list-table::
    :header-rows: 1
 
@@ -199,9 +209,9 @@ PD opens the hold switch and the header at once, through gates that it
 drives directly. The sequencer aborts a conversion in progress without DONE,
 tracks for one cycle, lowers the bottom plates to VSS in four steps with
 SAMPLE high, and then opens the sampling switches. VREFH floats on its
-100 pF decoupling while the reference pin is off. After PD falls, the
-synchroniser and three cycles of waiting for the pin close the hold switch
-and the header, the plates are restored in five steps with SAMPLE high, and
+250 pF decoupling while the reference pin is off. After PD falls, the
+synchroniser and three cycles of waiting for the pin close the header, and
+the hold switch half a cycle later, the plates are restored in five steps with SAMPLE high, and
 32 cycles of recharge follow before the first conversion. The first DONE
 comes about 59.5 cycles (397 ns) after PD falls.
 

@@ -395,6 +395,51 @@ The following failures were met on the droop bench (schematic).
      - The hold switch has VREFH as its source, and the header's share is
        taken as the balance of the VREFH node.
 
+The reference rail through a conversion met the failures below. They were
+found with a capacitive-network analysis of both CDAC sides and the rail
+(the extracted CDAC's capacitances, the top plates floating after the
+sampling instant, the rail joined to the 200 ohm pin while HOLD_EN is high),
+which reproduced VREFR of a transistor block run of eight conversions within
+about 1 mV, and then confirmed on the whole circuit (`signoff sim`, extracted
+CDAC, schematic blocks).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - VREFR moved 7 to 10 mV between decisions 3 and 10 (transistor block
+       run at tt), and the analysis gave 102 missing codes over a full ramp.
+     - The pin recharged the rail through the decisions with a time constant
+       of about 35 ns after the large groups' draws at decisions 0 to 2, and
+       decisions 3 and 6 to 10 have no redundancy.
+     - The hold switch is open from the falling edge of cycle 6 to that of
+       cycle 14, so the rail holds still through decisions 3 to 10 but for
+       the draws of the groups that fall there.
+   * - With that window and 100 pF the analysis still gave 4 missing codes,
+       and a conversion at tt gave +0.6 V 1.85 LSB from its ideal code
+       (conversion_typ missed; the whole circuit gave the same figure with
+       200 pF and the earlier CDAC).
+     - The isolated rail takes every draw: the small groups falling on a
+       side with every large group still on VREFR, and the code-dependent
+       draws of decisions 0 to 2, which the pin no longer returns before
+       decision 3. Coupling between bottom plates (964 fF a side) doubled the
+       draws, and 200 ohm returns a conversion's charge in seven cycles only
+       in part, so the previous code also moved the rail.
+     - Bottom-plate coupling cut to 487 fF a side, the decoupling raised to
+       250 pF and the hold switch to about 30 ohm: 1.226 LSB at tt, and no
+       missing code in the analysis at tt.
+   * - The first code after wake-up moved from 2 to 3 LSB at ss_cold and from
+       0 to 3 LSB at tt (wakeup bench; the row allows 3 LSB).
+     - In steady state each conversion leaves part of its charge on the
+       rail for the next, since the pin returns it only while the hold
+       switch is closed; the first conversion after wake-up starts from a
+       fully recharged rail, so its gain is lower by that residue.
+     - None yet; the second code after wake-up is within 1 LSB of the
+       settled one.
+
 4 CDAC
 ======
 
