@@ -22,7 +22,7 @@ The following sketch shows the signal path.
                             | cdac     +--[comparator]-- Q, QB -+
  VINN --[bootstrap_switch]--+-- TOPN --+                        |
                               ^ bottom plates, drivers on VREFR |
- VREF --[reference_hold]--- VREFH (100 pF) --- header --- VREFR |
+ VREF --[reference_hold]--- VREFH (250 pF) --- header --- VREFR |
             ^ PD directly, HOLD_EN, RAIL_EN                     |
  CLK, RST_N, PD -------------------------------------> [sar_sequencer]
 ```
