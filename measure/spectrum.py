@@ -82,3 +82,10 @@ def ramp_linearity(codes):
     line = np.linspace(edges[0], edges[-1], edges.size)
     inl = edges - line
     return dnl, inl
+
+
+def linearity_figures(codes):
+    """Signed DNL extremes, largest INL magnitude and missing codes of a ramp."""
+    dnl, inl = ramp_linearity(codes)
+    return {"dnl_min": float(np.min(dnl)), "dnl_max": float(np.max(dnl)),
+            "inl_max": float(np.max(np.abs(inl))), "missing": int(np.sum(dnl <= -1 + 1e-12))}

@@ -19,8 +19,11 @@ block offset and noise estimate of the comparator
 .param vsmall = 0.88m    $ half an LSB, for the integration time
 .param ramp   = 1
 .param vdrain = 0.3      $ frozen drain voltage, set from the transient
-.param dfrom  = {ramp == 1 ? dstart : vsmall}
-.param dto    = {ramp == 1 ? dend : vsmall}
+.param swing  = 0        $ 1 alternates the input by vsmall about center
+.param center = 0        $ threshold, set from the ramp
+.param dhold  = {swing == 1 ? center : vsmall}
+.param dfrom  = {ramp == 1 ? dstart : dhold}
+.param dto    = {ramp == 1 ? dend : dhold}
 
 * -----------------------------------------------------------------------------
 * Supplies
@@ -34,14 +37,18 @@ VSS    vss     0       0
 * -----------------------------------------------------------------------------
 * CMP_CLK is high in the second half of each cycle. The differential input
 * ramps by (dend - dstart)/cycles a cycle from the first evaluation, or sits
-* at vsmall when ramp is 0.
+* at vsmall when ramp is 0. With swing at 1 it steps between center - vsmall
+* and center + vsmall 0.6 cycles after each evaluation begins, so each
+* decision turns Q over.
 VCLK   clksrc  vss     pulse(0 {vdd} {tper/2} 80p 80p {tper/2-80p} {tper})
 XCBUF  cmp_clk clksrc  vddl vss sg13g2_buf_4
 CWCLK  cmp_clk vss     8f    $ wire estimate
 VSP    ssp     vss     pwl(0 {cmlow + dfrom/2} {tper/2} {cmlow + dfrom/2} {tper/2 + cycles*tper} {cmlow + dto/2})
 VSN    ssn     vss     pwl(0 {cmlow - dfrom/2} {tper/2} {cmlow - dfrom/2} {tper/2 + cycles*tper} {cmlow - dto/2})
-RSP    ssp     inp     {rsrc}
-RSN    ssn     inn     {rsrc}
+VAP    swp     ssp     pulse({-swing*vsmall/2} {swing*vsmall/2} {1.1*tper} 50p 50p {tper-50p} {2*tper})
+VAN    swn     ssn     pulse({swing*vsmall/2} {-swing*vsmall/2} {1.1*tper} 50p 50p {tper-50p} {2*tper})
+RSP    swp     inp     {rsrc}
+RSN    swn     inn     {rsrc}
 CDP    inp     vss     {cside}
 CDN    inn     vss     {cside}
 XCMP   inp inn cmp_clk q qb vdda vss comparator
@@ -63,7 +70,7 @@ HSENSEP sensep vss     VHP 1
 HSENSEN sensen vss     VHN 1
 
 .control
-save v(cmp_clk) v(inp) v(inn) v(q) v(xcmp.drainp) v(xcmp.drainn) v(xcmp.cs)
+save v(cmp_clk) v(inp) v(inn) v(q) v(qb) v(vddl) v(xcmp.drainp) v(xcmp.drainn) v(xcmp.cs)
 let tper = 20e-9/3
 let n = 0
 
@@ -73,15 +80,30 @@ let n = 0
 * Each evaluation's input is read at its clock edge and its decision in the
 * following low half, where the SR latch holds it.
 tran 10p 275n
+meas tran vsupply find v(vddl) at=1n
+let vhalf = vsupply/2
 let vdiff = v(inp) - v(inn)
+let below = 0
+let above = 0
+let flipped = 0
 while n < 40
   let edge = (n + 0.5)*tper
   let held = (n + 1.2)*tper
   meas tran input find vdiff at=$&edge
   meas tran level find v(q) at=$&held
   echo "step $&n $&input $&level"
+  if (flipped eq 0) and (level gt vhalf)
+    let above = input
+    let flipped = 1
+  end
+  if flipped eq 0
+    let below = input
+  end
   let n = n + 1
 end
+let center = (below + above)/2
+set threshold = $&center
+set half = $&vhalf
 
 * -----------------------------------------------------------------------------
 * Integration time and drain voltage
@@ -119,6 +141,46 @@ let cumulative = integ(density)
 let last = length(cumulative) - 1
 let noise_v = sqrt(cumulative[last])
 echo "noise_v_rms = $&noise_v"
+
+* -----------------------------------------------------------------------------
+* Decision time
+* -----------------------------------------------------------------------------
+* vsmall either side of the threshold; Q turns over at evaluations 3 to 6,
+* timed from CMP_CLK to the later of Q and QB at half supply. A failed meas
+* keeps its old value, so each is cleared first and every edge is checked.
+alterparam ramp = 0
+alterparam swing = 1
+alterparam center = $threshold
+reset
+tran 10p 45n
+let decide = 0
+let good = 1
+let n = 2
+while n <= 5
+  let tfrom = n*tper
+  let tclock = -1
+  let tq = -1
+  let tqb = -1
+  meas tran tclock when v(cmp_clk)=$half rise=1 td=$&tfrom
+  meas tran tq when v(q)=$half cross=1 td=$&tclock
+  meas tran tqb when v(qb)=$half cross=1 td=$&tclock
+  let late = tq
+  if tqb gt tq
+    let late = tqb
+  end
+  let limit = tclock + tper/2
+  let good = good and (tclock gt 0) and (tq gt tclock) and (tqb gt tclock) and (late lt limit)
+  if (late - tclock) gt decide
+    let decide = late - tclock
+  end
+  let n = n + 1
+end
+if good
+  let decide_ns = decide*1e9
+  echo "decide_ns = $&decide_ns"
+else
+  echo "note: a decision edge failed"
+end
 .endc
 
 .end

@@ -1,6 +1,6 @@
-block reference rail through conversions of both CDAC sides
+block reference rail through conversions of several codes
 * =============================================================================
-* block_reference.sp  VREFR at the sampling and decision instants
+* block_reference.sp  VREFR at each decision over conversions of several codes
 * =============================================================================
 
 .include @HEADER@
@@ -9,30 +9,20 @@ block reference rail through conversions of both CDAC sides
 * -----------------------------------------------------------------------------
 * Timing
 * -----------------------------------------------------------------------------
-* Four conversions of +0.85 V in a row, the last one read. Each sequencer
-* output leaves its source 0.40 ns after its CLK edge, the budget from the
-* clock pin to the blocks, and a kit buffer adds its own delay.
+* Conversions of several codes in a row, each with the decisions that the
+* model took for its input. Each sequencer output leaves its source 0.40 ns
+* after its CLK edge, the budget from the clock pin to the blocks, and a kit
+* buffer adds its own delay. Group k falls at the falling edge of cycle 4 + k
+* on the side that its decision names, and every group returns at that of
+* cycle 14. HOLD_EN is low from the falling edge of cycle 6 to that of cycle
+* 14, as the sequencer drives it.
 .param period   = {20n/3}
 .param delay    = 0.4n
 .param edge     = 50p
 .param settling = 10n
 .param frame    = {15*period}
-.param rise     = {settling + delay}
 .param fall     = {settling + 3.5*period + delay}
-.param restore  = {settling + 14.5*period + delay}
-
-* Decisions of +0.85 V (code 995): 1 1 1 1 1 0 1 0 0 1 1, where 1 lowers the
-* P group and 0 the N group; decision 10 moves no group.
-.param p0 = 1
-.param p1 = 1
-.param p2 = 1
-.param p3 = 1
-.param p4 = 1
-.param p5 = 0
-.param p6 = 1
-.param p7 = 0
-.param p8 = 0
-.param p9 = 1
+.param opening  = {settling + 6.5*period + delay}
 
 * -----------------------------------------------------------------------------
 * Supplies and reference pin
@@ -44,10 +34,11 @@ RREF     vref_source  vref_pin  200
 CREF     vref_pin     vss       2p
 
 * -----------------------------------------------------------------------------
-* Differential input of +0.85 V through the pin impedance
+* Differential input through the pin impedance
 * -----------------------------------------------------------------------------
-VINP     source_p     0         1.025
-VINN     source_n     0         0.175
+* Each level steps 10 ns after a sampling instant.
+VINP     source_p     0         pwl(@INPUT_P@)
+VINN     source_n     0         pwl(@INPUT_N@)
 RINP     source_p     vinp      100
 CINP     vinp         vss       0.5p
 RINN     source_n     vinn      100
@@ -56,40 +47,40 @@ CINN     vinn         vss       0.5p
 * -----------------------------------------------------------------------------
 * Sequencer outputs
 * -----------------------------------------------------------------------------
-VSAMPLE  sample_source  0  pulse(0 {vdd} {rise} {edge} {edge} {fall - rise - edge} {frame})
+* SAMPLE starts high, so the operating point holds the top plates at the input.
+VSAMPLE  sample_source  0  pulse({vdd} 0 {fall} {edge} {edge} {frame - 3.5*period - edge} {frame})
 VCOMPARE compare_source 0  pwl(@COMPARE@)
+VHOLD    hold_source    0  pulse({vdd} 0 {opening} {edge} {edge} {8*period - edge} {frame})
 VENABLE  enable_source  0  {vdd}
 VPD      pd_source      0  0
 
-* group k falls after decision k and every group returns half a cycle
-* before the next SAMPLE
-VDP0  dp0_source 0 pulse(0 {p0*vdd}     {settling + 4.5*period + delay} {edge} {edge} {10*period - edge} {frame})
-VDP1  dp1_source 0 pulse(0 {p1*vdd}     {settling + 5.5*period + delay} {edge} {edge} {9*period - edge} {frame})
-VDP2  dp2_source 0 pulse(0 {p2*vdd}     {settling + 6.5*period + delay} {edge} {edge} {8*period - edge} {frame})
-VDP3  dp3_source 0 pulse(0 {p3*vdd}     {settling + 7.5*period + delay} {edge} {edge} {7*period - edge} {frame})
-VDP4  dp4_source 0 pulse(0 {p4*vdd}     {settling + 8.5*period + delay} {edge} {edge} {6*period - edge} {frame})
-VDP5  dp5_source 0 pulse(0 {p5*vdd}     {settling + 9.5*period + delay} {edge} {edge} {5*period - edge} {frame})
-VDP6  dp6_source 0 pulse(0 {p6*vdd}     {settling + 10.5*period + delay} {edge} {edge} {4*period - edge} {frame})
-VDP7  dp7_source 0 pulse(0 {p7*vdd}     {settling + 11.5*period + delay} {edge} {edge} {3*period - edge} {frame})
-VDP8  dp8_source 0 pulse(0 {p8*vdd}     {settling + 12.5*period + delay} {edge} {edge} {2*period - edge} {frame})
-VDP9  dp9_source 0 pulse(0 {p9*vdd}     {settling + 13.5*period + delay} {edge} {edge} {1*period - edge} {frame})
-VDN0  dn0_source 0 pulse(0 {(1-p0)*vdd} {settling + 4.5*period + delay} {edge} {edge} {10*period - edge} {frame})
-VDN1  dn1_source 0 pulse(0 {(1-p1)*vdd} {settling + 5.5*period + delay} {edge} {edge} {9*period - edge} {frame})
-VDN2  dn2_source 0 pulse(0 {(1-p2)*vdd} {settling + 6.5*period + delay} {edge} {edge} {8*period - edge} {frame})
-VDN3  dn3_source 0 pulse(0 {(1-p3)*vdd} {settling + 7.5*period + delay} {edge} {edge} {7*period - edge} {frame})
-VDN4  dn4_source 0 pulse(0 {(1-p4)*vdd} {settling + 8.5*period + delay} {edge} {edge} {6*period - edge} {frame})
-VDN5  dn5_source 0 pulse(0 {(1-p5)*vdd} {settling + 9.5*period + delay} {edge} {edge} {5*period - edge} {frame})
-VDN6  dn6_source 0 pulse(0 {(1-p6)*vdd} {settling + 10.5*period + delay} {edge} {edge} {4*period - edge} {frame})
-VDN7  dn7_source 0 pulse(0 {(1-p7)*vdd} {settling + 11.5*period + delay} {edge} {edge} {3*period - edge} {frame})
-VDN8  dn8_source 0 pulse(0 {(1-p8)*vdd} {settling + 12.5*period + delay} {edge} {edge} {2*period - edge} {frame})
-VDN9  dn9_source 0 pulse(0 {(1-p9)*vdd} {settling + 13.5*period + delay} {edge} {edge} {1*period - edge} {frame})
+VDP0  dp0_source 0 pwl(@DP0@)
+VDP1  dp1_source 0 pwl(@DP1@)
+VDP2  dp2_source 0 pwl(@DP2@)
+VDP3  dp3_source 0 pwl(@DP3@)
+VDP4  dp4_source 0 pwl(@DP4@)
+VDP5  dp5_source 0 pwl(@DP5@)
+VDP6  dp6_source 0 pwl(@DP6@)
+VDP7  dp7_source 0 pwl(@DP7@)
+VDP8  dp8_source 0 pwl(@DP8@)
+VDP9  dp9_source 0 pwl(@DP9@)
+VDN0  dn0_source 0 pwl(@DN0@)
+VDN1  dn1_source 0 pwl(@DN1@)
+VDN2  dn2_source 0 pwl(@DN2@)
+VDN3  dn3_source 0 pwl(@DN3@)
+VDN4  dn4_source 0 pwl(@DN4@)
+VDN5  dn5_source 0 pwl(@DN5@)
+VDN6  dn6_source 0 pwl(@DN6@)
+VDN7  dn7_source 0 pwl(@DN7@)
+VDN8  dn8_source 0 pwl(@DN8@)
+VDN9  dn9_source 0 pwl(@DN9@)
 
 * -----------------------------------------------------------------------------
 * Output cells of the sequencer
 * -----------------------------------------------------------------------------
 XOSAM  sample   sample_source   vdd vss sg13g2_buf_4
 XOCMP  cmp_clk  compare_source  vdd vss sg13g2_buf_4
-XOHLD  hold_en  enable_source   vdd vss sg13g2_buf_1
+XOHLD  hold_en  hold_source     vdd vss sg13g2_buf_1
 XORAL  rail_en  enable_source   vdd vss sg13g2_buf_1
 XBPD   pd       pd_source       vdd vss sg13g2_buf_2
 XODP0  dp0      dp0_source      vdd vss sg13g2_buf_4
@@ -134,25 +125,24 @@ XBQB   qb_buffer  qb  vdd vss sg13g2_buf_1
 XREF   vref_pin vrefh vrefr hold_en rail_en pd vdd vss reference_hold
 
 .control
-save v(vrefr) v(vrefh) v(topp) v(topn)
-tran 20p 412n 0 50p
+save v(vrefr) v(vrefh)
+tran 20p @STOP@n 0 50p
 let period = 20e-9/3
 let delay  = 0.4e-9
-let start  = 10e-9 + 3*15*period
+let frame  = 15*period
 
-* sampling instant, then the start of each evaluation
-let instant = start + 3.5*period + delay
-meas tran vrefr_sample find v(vrefr) at=$&instant
-echo "vrefr_sample_v = $&vrefr_sample"
-let decision = 0
-while decision <= 10
-  let instant = start + (4 + decision)*period + delay
-  meas tran vrefr_now find v(vrefr) at=$&instant
-  echo "vrefr_decision_v $&decision $&vrefr_now"
-  let decision = decision + 1
+* VREFR at the start of each evaluation
+let conversion = 0
+while conversion < @CONVERSIONS@
+  let decision = 0
+  while decision <= 10
+    let instant = 10e-9 + conversion*frame + (4 + decision)*period + delay
+    meas tran vrefr_now find v(vrefr) at=$&instant
+    echo "vrefr_decision_v $&conversion $&decision $&vrefr_now"
+    let decision = decision + 1
+  end
+  let conversion = conversion + 1
 end
-meas tran vrefh_low min v(vrefh) from=$&start to=412e-9
-echo "vrefh_low_v = $&vrefh_low"
 rusage all
 .endc
 

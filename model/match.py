@@ -3,6 +3,7 @@
 # =============================================================================
 
 import os
+import shutil
 import sys
 from pathlib import Path
 
@@ -19,22 +20,30 @@ COMMON_MODE = 0.6
 
 
 def top_level(directory):
-    """The macro's top level with the sequencer's path made absolute."""
+    """The macro's top level, its sequencer binary beside the deck.
+
+    ngspice lowers the case of the netlist's strings, d_cosim's path among
+    them, so the binary goes by a lower-case name relative to the run.
+    """
     binary = ROOT / "build" / "rtl" / "sar_sequencer_cosim.vvp"
     if not binary.is_file():
         raise BlockError(f"{binary} is missing; make rtl builds it")
+    shutil.copyfile(binary, Path(directory) / binary.name)
+    text = (ROOT / "circuits" / "sar_adc.sp").read_text()
+    text = text.replace("$ROOT/build/rtl/" + binary.name, binary.name).replace("$ROOT", str(ROOT))
     path = Path(directory) / "sar_adc.sp"
-    path.write_text((ROOT / "circuits" / "sar_adc.sp").read_text().replace("$ROOT", str(ROOT)))
+    path.write_text(text)
     return path
 
 
 def transistor_codes(directory):
-    """Sampled differential inputs and codes of the whole circuit."""
+    """Sampled differential inputs and codes of the whole circuit, the
+    settling conversion first."""
     deck = write_deck("match_conversion.sp", directory, {"@TOP@": str(top_level(directory))})
     run_ngspice(deck)
     columns = read_table(Path(directory) / "match_conversion.txt",
                          ["time", "sample", "done", "vin"] + [f"dout{bit}" for bit in range(10)])
-    return conversions(columns, float(os.environ["SIGNOFF_VDD"]))
+    return conversions(columns, float(os.environ["SIGNOFF_VDD"]), skip=0)
 
 
 def code_differences(model_codes, circuit_codes):
@@ -47,14 +56,17 @@ def code_differences(model_codes, circuit_codes):
 
 
 def main():
-    directory = Path(os.environ.get("SIGNOFF_DIR", "."))
+    directory = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     values, summary = parameters(directory)
     write_parameters(directory / "model.parameters", values)
     report(values, summary)
 
+    # The model converts the settling input too, since the rail at each
+    # conversion depends on the codes before it; that code is not compared.
     inputs, circuit = transistor_codes(directory)
     model = run_model(COMMON_MODE + inputs / 2, COMMON_MODE - inputs / 2,
                       directory / "model.parameters", directory, "match")
+    inputs, circuit, model = inputs[1:], circuit[1:], model[1:]
     differences = code_differences(model, circuit)
     for volts, circuit_code, model_code in zip(inputs, circuit, model):
         print(f"note: input {volts:+.5f} V, circuit code {int(circuit_code)}, model code {int(model_code)}")

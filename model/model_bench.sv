@@ -37,6 +37,7 @@ module model_bench;
     real inputs_p [$];
     real inputs_n [$];
     int  codes_file;
+    int  rail_file = 0;
     int  taken = 0;
     int  written = 0;
     bit  started = 1'b0;
@@ -58,8 +59,28 @@ module model_bench;
         written++;
         if (written == inputs_p.size()) begin
             $fclose(codes_file);
+            if (rail_file != 0) $fclose(rail_file);
             $finish;
         end
+    end
+
+    // -------------------------------------------------------------------------
+    // Rail trace
+    // -------------------------------------------------------------------------
+    // With +rail=FILE, one line a decision: conversion, decision, comparison
+    // and VREFR, read just after the model has decided.
+    int conversion = -1;
+    int decision = 0;
+
+    always @(negedge adc.sample) if (started) begin
+        conversion++;
+        decision = 0;
+    end
+
+    always @(posedge adc.cmp_clk) if (rail_file != 0 && conversion >= 0) begin
+        #0.001;
+        $fdisplay(rail_file, "%0d %0d %0d %.7f", conversion, decision, adc.comparison, adc.rail_volts);
+        decision++;
     end
 
     // -------------------------------------------------------------------------
@@ -68,6 +89,7 @@ module model_bench;
     initial begin
         string inputs_path;
         string codes_path;
+        string rail_path;
         int    file;
         real   positive;
         real   negative;
@@ -85,6 +107,10 @@ module model_bench;
         if (inputs_p.size() == 0) $fatal(1, "bench: no inputs in %s", inputs_path);
         codes_file = $fopen(codes_path, "w");
         if (codes_file == 0) $fatal(1, "bench: cannot write %s", codes_path);
+        if ($value$plusargs("rail=%s", rail_path)) begin
+            rail_file = $fopen(rail_path, "w");
+            if (rail_file == 0) $fatal(1, "bench: cannot write %s", rail_path);
+        end
         next_input();
 
         // a clean reset edge, then wake-up and conversions

@@ -26,9 +26,14 @@ def compile_model(directory):
     return binary
 
 
-def run_model(positive, negative, parameters, directory, name="model"):
-    """Codes of the model for each (vinp, vinn) pair, in order."""
-    directory = Path(directory)
+def run_model(positive, negative, parameters, directory, name="model", trace=False):
+    """Codes of the model for each (vinp, vinn) pair, in order.
+
+    With trace, the bench also writes NAME.rail: conversion, decision,
+    comparison and VREFR at each decision.
+    """
+    directory = Path(directory).resolve()
+    parameters = Path(parameters).resolve()
     positive = np.asarray(positive, dtype=float)
     negative = np.asarray(negative, dtype=float)
     if positive.shape != negative.shape or positive.size == 0:
@@ -38,8 +43,11 @@ def run_model(positive, negative, parameters, directory, name="model"):
     inputs.write_text("".join(f"{p:.9f} {n:.9f}\n" for p, n in zip(positive, negative)))
     codes.unlink(missing_ok=True)
     binary = compile_model(directory)
-    result = subprocess.run(["vvp", "-n", str(binary), f"+inputs={inputs}", f"+codes={codes}",
-                             f"+model_parameters={parameters}"],
+    arguments = ["vvp", "-n", str(binary), f"+inputs={inputs}", f"+codes={codes}",
+                 f"+model_parameters={parameters}"]
+    if trace:
+        arguments.append(f"+rail={directory / f'{name}.rail'}")
+    result = subprocess.run(arguments,
                             capture_output=True, text=True, cwd=directory)
     (directory / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:

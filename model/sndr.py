@@ -8,9 +8,10 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.spectrum import coherent_bin, ramp_linearity, sine_figures
+from measure.spectrum import coherent_bin, linearity_figures, sine_figures
 from measure.waveform import MeasurementError
-from model.block_parameters import BlockError, parameters, report, write_parameters
+from model.block_parameters import (BlockError, parameters, rail_check, report, report_rail,
+                                    write_parameters)
 from model.run_model import ModelError, run_model
 
 COMMON_MODE = 0.6
@@ -27,10 +28,11 @@ def differential(volts):
 
 
 def main():
-    directory = Path(os.environ.get("SIGNOFF_DIR", "."))
+    directory = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     values, summary = parameters(directory)
     write_parameters(directory / "model.parameters", values)
     report(values, summary)
+    report_rail(rail_check(directory, directory / "model.parameters"))
 
     # near-Nyquist sine, noise on
     noisy = directory / "model_noise.parameters"
@@ -50,10 +52,12 @@ def main():
     lsb = 2 * FULL_SCALE_PEAK / 1024
     ramp = np.arange(-FULL_SCALE_PEAK, FULL_SCALE_PEAK, lsb / RAMP_STEPS_PER_LSB)
     codes = run_model(*differential(ramp), directory / "model.parameters", directory, "ramp")
-    dnl, inl = ramp_linearity(codes)
-    print(f"note: ramp of {ramp.size} conversions, {RAMP_STEPS_PER_LSB} a code, noise off")
-    print(f"dnl_max_lsb = {np.max(np.abs(dnl)):.3f}")
-    print(f"inl_max_lsb = {np.max(np.abs(inl)):.3f}")
+    linearity = linearity_figures(codes)
+    print(f"note: ramp of {ramp.size} conversions, {RAMP_STEPS_PER_LSB} a code, noise off; "
+          f"{linearity['missing']} of codes 1 to 1022 missing")
+    print(f"dnl_min_lsb = {linearity['dnl_min']:.3f}")
+    print(f"dnl_max_lsb = {linearity['dnl_max']:.3f}")
+    print(f"inl_max_lsb = {linearity['inl_max']:.3f}")
 
 
 if __name__ == "__main__":

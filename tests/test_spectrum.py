@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from measure.spectrum import coherent_bin, ramp_linearity, sine_figures
+from measure.spectrum import coherent_bin, linearity_figures, ramp_linearity, sine_figures
 from measure.waveform import MeasurementError
 
 COUNT = 4096
@@ -73,6 +73,23 @@ def test_wide_and_narrow_codes_in_either_order(wide, narrow):
     assert dnl[wide - 1] == pytest.approx(1.0, abs=0.01)
     assert dnl[narrow - 1] == pytest.approx(-1.0, abs=0.01)
     assert np.max(np.abs(inl)) == pytest.approx(1.0, abs=0.05)
+
+
+def test_linearity_figures_keep_their_signs():
+    counts = np.full(1024, 8)
+    counts[300] = 20
+    counts[700] = 0
+    counts[701] = 2
+    figures = linearity_figures(np.repeat(np.arange(1024), counts))
+    assert figures["dnl_min"] == pytest.approx(-1.0, abs=0.01)
+    assert figures["dnl_max"] == pytest.approx(1.5, abs=0.02)
+    assert figures["inl_max"] == pytest.approx(1.67, abs=0.02)
+    assert figures["missing"] == 1
+
+
+def test_linearity_figures_of_a_garbled_ramp_fail():
+    with pytest.raises(MeasurementError):
+        linearity_figures(np.arange(100))
 
 
 # -----------------------------------------------------------------------------

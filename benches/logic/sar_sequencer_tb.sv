@@ -176,13 +176,12 @@ module sar_sequencer_tb;
             expect_true(dut.c_group[k] > units(k) * unit * (1.0 - 1e-9)
                         && dut.c_group[k] < units(k) * unit * (1.0 + 1e-9),
                         $sformatf("model group %0d is not in the nominal ratio", k));
-        for (int k = 0; k <= 10; k++)
-            expect_true(dut.vref_decision[k] == dut.vref_sample,
-                        $sformatf("model reference at decision %0d differs from sampling", k));
+        expect_true(dut.c_rail == 0.0, "model rail is not held at VREF");
         expect_true(!dut.noise_on, "model noise is on");
 
-        lsb_v    = unit * dut.vref_sample * (vref / dut.vref_block) / (total + dut.c_parasitic);
-        offset_v = dut.offset_v;
+        // referred to the input through the sampling gain
+        lsb_v    = unit * vref / (total + dut.c_parasitic) / dut.sample_gain;
+        offset_v = (dut.offset_v - dut.sample_offset_v) / dut.sample_gain;
         $display("model lsb %0.6f mV, offset %0.3f mV", lsb_v * 1e3, offset_v * 1e3);
     endtask
 
