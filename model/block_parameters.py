@@ -207,14 +207,19 @@ def hold(directory):
 
 
 def hold_figures(found):
-    """Hold-switch resistance in ohm and rail decoupling in farad."""
+    """Hold-switch resistance in ohm, rail decoupling in farad and the
+    charge in coulomb that the switch puts on the rail as it opens and closes."""
     ohms = require(found, "hold_ohm", "block_hold")
     farads = require(found, "rail_pf", "block_hold") * 1e-12
     if not 5 < ohms < 2000:
         raise BlockError(f"hold switch {ohms:.1f} ohm out of range")
     if not 10e-12 < farads < 1e-9:
         raise BlockError(f"rail decoupling {farads * 1e12:.1f} pF out of range")
-    return {"ohms": ohms, "farads": farads}
+    opening = require(found, "hold_open_fc", "block_hold") * 1e-15
+    closing = require(found, "hold_close_fc", "block_hold") * 1e-15
+    if not (abs(opening) < 2e-12 and abs(closing) < 2e-12):
+        raise BlockError(f"hold switch charge {opening * 1e15:.1f} and {closing * 1e15:.1f} fC out of range")
+    return {"ohms": ohms, "farads": farads, "opening": opening, "closing": closing}
 
 
 # -----------------------------------------------------------------------------
@@ -330,6 +335,8 @@ def parameters(directory):
         "c_rail": switch["farads"] + 2 * network["rail"],
         "return_excess": network["return_error"],
         "hold_ohm": switch["ohms"],
+        "hold_open_charge": switch["opening"],
+        "hold_close_charge": switch["closing"],
         "sample_gain": switches["gain"],
         "sample_offset_v": switches["offset"],
         "offset_v": comparing["offset"],
@@ -365,6 +372,9 @@ def report(values, summary):
     print(f"bottom_coupling_ff = {coupling * 1e15:.1f}")
     print(f"c_rail_pf = {values['c_rail'] * 1e12:.2f}")
     print(f"hold_ohm = {values['hold_ohm']:.1f}")
+    print(f"hold_open_fc = {values['hold_open_charge'] * 1e15:.1f}")
+    print(f"hold_close_fc = {values['hold_close_charge'] * 1e15:.1f}")
+    print("note: charge that the hold switch's gate puts on the rail as it opens and as it closes")
     print(f"return_excess_pct = {values['return_excess'] * 100:.2f}")
     print("note: charge that the return of all groups draws beyond the network's, from the drivers; "
           f"the falls' top-plate charge is within {summary['top_error'] * 100:.2f} % of the groups' "
@@ -452,7 +462,8 @@ def rail_check(directory, parameter_path):
         "@INPUT_P@": positive, "@INPUT_N@": negative,
         "@COMPARE@": compare_clock(conversions=len(volts)),
         "@STOP@": f"{(SETTLING + len(volts) * FRAME) * 1e9:.3f}",
-        "@CONVERSIONS@": str(len(volts)), **plate_waveforms(decisions)}))
+        "@CONVERSIONS@": str(len(volts)), **plate_waveforms(decisions),
+        "@TOPS@": f"v(topp)={COMMON_MODE + volts[0] / 2:.6f} v(topn)={COMMON_MODE - volts[0] / 2:.6f}"}))
     block = [[None] * 11 for _ in volts]
     for conversion, decision, value in rows(text, "vrefr_decision_v", 3):
         block[int(conversion)][int(decision)] = value

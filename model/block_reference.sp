@@ -21,6 +21,7 @@ block reference rail through conversions of several codes
 .param edge     = 50p
 .param settling = 10n
 .param frame    = {15*period}
+.param rise     = {settling + delay}
 .param fall     = {settling + 3.5*period + delay}
 .param opening  = {settling + 6.5*period + delay}
 
@@ -47,8 +48,11 @@ CINN     vinn         vss       0.5p
 * -----------------------------------------------------------------------------
 * Sequencer outputs
 * -----------------------------------------------------------------------------
-* SAMPLE starts high, so the operating point holds the top plates at the input.
-VSAMPLE  sample_source  0  pulse({vdd} 0 {fall} {edge} {edge} {frame - 3.5*period - edge} {frame})
+* SAMPLE starts low, so that the operating point charges the boost
+* capacitors, and the top plates start at the first input, so that the
+* first tracking does not kick the rail through them.
+VSAMPLE  sample_source  0  pulse(0 {vdd} {rise} {edge} {edge} {fall - rise - edge} {frame})
+.ic @TOPS@
 VCOMPARE compare_source 0  pwl(@COMPARE@)
 VHOLD    hold_source    0  pulse({vdd} 0 {opening} {edge} {edge} {8*period - edge} {frame})
 VENABLE  enable_source  0  {vdd}

@@ -18,6 +18,7 @@ block sampling gain of both switches onto both CDAC sides
 .param edge     = 50p
 .param settling = 10n
 .param frame    = {15*period}
+.param rise     = {settling + delay}
 .param fall     = {settling + 3.5*period + delay}
 
 * -----------------------------------------------------------------------------
@@ -42,8 +43,7 @@ CINN     vinn         vss       0.5p
 * Sequencer outputs
 * -----------------------------------------------------------------------------
 * Every bottom plate on the rail, the comparator in reset.
-* SAMPLE starts high, so the operating point holds the top plates at the input.
-VSAMPLE  sample_source  0  pulse({vdd} 0 {fall} {edge} {edge} {frame - 3.5*period - edge} {frame})
+VSAMPLE  sample_source  0  pulse(0 {vdd} {rise} {edge} {edge} {fall - rise - edge} {frame})
 VLOW     low_source     0  0
 XOSAM    sample   sample_source  vdd vss sg13g2_buf_4
 XOCMP    cmp_clk  low_source     vdd vss sg13g2_buf_4

@@ -35,6 +35,8 @@ module sar_adc_model #(
     real c_rail               = 0.0;
     real return_excess        = 0.0;
     real hold_ohm             = 100.0;
+    real hold_open_charge     = 0.0;
+    real hold_close_charge    = 0.0;
     real pin_ohm              = 200.0;     // reference source of the benches
     real pin_cap              = 2e-12;
     real sample_gain          = 1.0;
@@ -325,9 +327,12 @@ module sar_adc_model #(
         node_voltages();
     end
 
-    always @(hold_en) if (ready) begin
+    // The switch's gate puts charge on the rail at each edge.
+    always @(hold_en) if (ready && joined != (hold_en === 1'b1)) begin
         advance();
         joined = (hold_en === 1'b1);
+        rail_charge += joined ? hold_close_charge : hold_open_charge;
+        node_voltages();
     end
 
     // -------------------------------------------------------------------------
@@ -375,21 +380,23 @@ module sar_adc_model #(
                 c_coupling[index / 10][index % 10] = value;
                 c_coupling[index % 10][index / 10] = value;
             end
-            else if (name == "c_dummy")         c_dummy         = value;
-            else if (name == "c_parasitic")     c_parasitic     = value;
-            else if (name == "c_rail")          c_rail          = value;
-            else if (name == "return_excess")   return_excess   = value;
-            else if (name == "hold_ohm")        hold_ohm        = value;
-            else if (name == "pin_ohm")         pin_ohm         = value;
-            else if (name == "pin_cap")         pin_cap         = value;
-            else if (name == "sample_gain")     sample_gain     = value;
-            else if (name == "sample_offset_v") sample_offset_v = value;
-            else if (name == "offset_v")        offset_v        = value;
-            else if (name == "noise_v_rms")     noise_v_rms     = value;
-            else if (name == "temp_c")          temp_c          = value;
-            else if (name == "decide_ns")       decide_ns       = value;
-            else if (name == "noise_on")        noise_on        = (value != 0.0);
-            else if (name == "seed")            seed            = int'(value);
+            else if (name == "c_dummy")           c_dummy           = value;
+            else if (name == "c_parasitic")       c_parasitic       = value;
+            else if (name == "c_rail")            c_rail            = value;
+            else if (name == "return_excess")     return_excess     = value;
+            else if (name == "hold_ohm")          hold_ohm          = value;
+            else if (name == "hold_open_charge")  hold_open_charge  = value;
+            else if (name == "hold_close_charge") hold_close_charge = value;
+            else if (name == "pin_ohm")           pin_ohm           = value;
+            else if (name == "pin_cap")           pin_cap           = value;
+            else if (name == "sample_gain")       sample_gain       = value;
+            else if (name == "sample_offset_v")   sample_offset_v   = value;
+            else if (name == "offset_v")          offset_v          = value;
+            else if (name == "noise_v_rms")       noise_v_rms       = value;
+            else if (name == "temp_c")            temp_c            = value;
+            else if (name == "decide_ns")         decide_ns         = value;
+            else if (name == "noise_on")          noise_on          = (value != 0.0);
+            else if (name == "seed")              seed              = int'(value);
             else $fatal(1, "model: unknown parameter %s in %s", name, path);
         end
         $fclose(file);

@@ -153,15 +153,22 @@ def test_rail_runs_raise_each_set_once():
 # -----------------------------------------------------------------------------
 # Reference hold and comparator figures
 # -----------------------------------------------------------------------------
-def test_hold_figures_in_si_units_and_out_of_range_fails():
-    figures_read = hold_figures({"hold_ohm": 98.4, "rail_pf": 105.5})
-    assert figures_read == {"ohms": 98.4, "farads": pytest.approx(105.5e-12)}
+HOLD = {"hold_ohm": 24.6, "rail_pf": 255.9, "hold_open_fc": 86.8, "hold_close_fc": -86.7}
+
+
+def test_hold_figures_in_si_units_keep_their_signs():
+    assert hold_figures(HOLD) == {"ohms": 24.6, "farads": pytest.approx(255.9e-12),
+                                  "opening": pytest.approx(86.8e-15),
+                                  "closing": pytest.approx(-86.7e-15)}
+
+
+@pytest.mark.parametrize("wrong", [{"hold_ohm": -24.6}, {"rail_pf": 255.9e3},
+                                   {"hold_open_fc": 8.68e4}])
+def test_hold_figures_missing_or_out_of_range_fail(wrong):
     with pytest.raises(BlockError):
-        hold_figures({"hold_ohm": 98.4})
+        hold_figures({name: value for name, value in HOLD.items() if name != "hold_close_fc"})
     with pytest.raises(BlockError):
-        hold_figures({"hold_ohm": -98.4, "rail_pf": 105.5})
-    with pytest.raises(BlockError):
-        hold_figures({"hold_ohm": 98.4, "rail_pf": 105.5e3})
+        hold_figures({**HOLD, **wrong})
 
 
 def test_decision_time_within_the_high_half():

@@ -183,19 +183,25 @@ def sampled_tops(volts, lowered, parameters):
             for side, sign in ((0, 1), (1, -1))]
 
 
-def test_rail_after_decision_2_with_the_hold_switch_open(tmp_path):
+@pytest.mark.parametrize("opening", [0.0, 150e-15])
+def test_rail_after_decision_2_with_the_hold_switch_open(tmp_path, opening):
     # A stiff pin holds the rail at VREF through decisions 0 to 2; the hold
-    # switch opens as group 2 falls, so decision 3 sees the network alone.
-    parameters = {**NETWORK, "hold_ohm": 1.0, "pin_ohm": 1.0, "pin_cap": 1e-14}
+    # switch opens as group 2 falls and puts its charge on the rail, so
+    # decision 3 sees the network alone.
+    parameters = {**NETWORK, "hold_ohm": 1.0, "pin_ohm": 1.0, "pin_cap": 1e-14,
+                  "hold_open_charge": opening}
     comparisons, rails = model_trace(tmp_path, 0.3, parameters)
     lowered = [{group for group in range(2) if comparisons[group] == 1},
                {group for group in range(2) if comparisons[group] == 0}]
     before = voltages(lowered, *sampled_tops(0.3, lowered, parameters), VREF)
     side = 0 if comparisons[2] == 1 else 1
-    solution, _ = fall(parameters, lowered, side, 2, before)
+    solution, system = fall(parameters, lowered, side, 2, before)
+    expected = solution[2] + np.linalg.inv(system)[2, 2] * opening
     assert rails[2] == pytest.approx(VREF, abs=1e-6)
-    assert rails[3] == pytest.approx(solution[2], abs=2e-6)
+    # the order of the fall and the opening at one edge moves it by 5 uV
+    assert rails[3] == pytest.approx(expected, abs=1e-5)
     assert VREF - solution[2] > 2e-3
+    assert expected - solution[2] == pytest.approx(opening / 100e-12, rel=0.1)
 
 
 def test_rail_recharges_through_hold_switch_and_pin(tmp_path):
