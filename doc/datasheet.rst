@@ -277,22 +277,40 @@ routed delays, and were not redone.
      - extracted CDAC
    * - sndr, near-Nyquist sine
      - at least 54 dB
-     - 55.56
-     - 55.78
-     - 55.51
-     - model
+     - 54.52
+     - 54.61
+     - 54.26
+     - model, `signoff sim`
    * - sndr_stretch
      - at least 57 dB
-     - 55.56
-     - 55.78
-     - 55.51
-     - model, missed
+     - 54.52
+     - 54.61
+     - 54.26
+     - model, missed, `signoff sim`
+   * - dnl_min (own row), narrowest code less 1 LSB
+     - at least -0.9 LSB
+     - -0.549
+     - -0.549
+     - -0.548
+     - model's ramp, `signoff sim`
+   * - dnl_max (own row), widest code less 1 LSB
+     - at most 0.75 LSB
+     - 0.483
+     - 0.481
+     - 0.549
+     - model's ramp, `signoff sim`
+   * - inl_max (own row), end-point INL
+     - at most 2 LSB
+     - 1.571
+     - 1.597
+     - 1.536
+     - model's ramp, `signoff sim`
    * - model_match, six DC inputs
      - at most 1 LSB
      - 0
-     - 2
-     - 2
-     - model against extracted CDAC, missed at ss_cold and ff_hot
+     - 0
+     - 1
+     - model against extracted CDAC, `signoff sim`
    * - logic_bench, failed checks
      - 0
      - 0
@@ -485,17 +503,43 @@ them for the comparator's offset (7.3 mV for the mean and 3 sigma at tt).
 -----------------------
 
 The real-number model (model/sar_adc_model.sv) runs the same sequencer RTL
-around equations of the sampled charge, each group's step of VREFR C_i /
-(C_T + C_p), the comparator's offset and noise, and kT/C. Its parameters
-come from block simulations at each corner made by the model's own benches:
-group capacitances and the top-plate parasitic from the extracted CDAC, the
-comparator's nominal offset and its input-referred noise (an estimate from
-.noise with the input stage frozen during integration), and VREFR at the
-sampling instant and at each decision from a run of the reference hold and
-both CDAC sides through a +0.85 V conversion. The figures below are from the
-model (the clean-clone .ci/run of 24 December 2026). The sine has 4096 conversions at bin 2039 (4.978 MHz) and
--1 dBFS with noise on (seed 1); DNL and INL come from a ramp of 16
-conversions a code with noise off.
+around a capacitance network of both CDAC sides and the reference rail. Each
+top plate keeps its charge from the sampling instant, and each bottom plate
+sits on the rail or on ground. The rail and the plates on it form one node,
+whose charge changes only through the hold switch; HOLD_EN from the
+sequencer joins it to the reference pin, 200 ohm and 2 pF as on the
+benches. A falling plate takes its charge to ground, so the rail pays for
+its coupling to the plates still raised. The switches add the sampling gain
+and offset, and the comparator its offset, noise and decision time, with
+kT/C at sampling. Every parameter comes from block runs at the corner made
+by the model's own benches, listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Block run
+   * - Top-plate coupling of each group and the dummy, top-plate parasitic
+     - AC, extracted CDAC side with the comparator in reset and both switches off
+   * - Bottom plates to ground and to the rail, coupling between bottom plates
+     - AC on one extracted side with no group, each group and each pair on the
+       rail; a transient that lowers the groups one after another and raises
+       them together
+   * - Rail decoupling, hold-switch resistance, charge of the switch's edges
+     - AC and transient of the reference hold
+   * - Sampling gain and offset
+     - Both switches onto both extracted sides at seven DC inputs
+   * - Comparator offset, noise estimate, decision time
+     - Comparator on 2.1 pF, ramp, .noise with the input stage frozen, and
+       0.88 mV either side of the threshold at 0.2 V common mode
+
+A block run of both extracted CDAC sides, the switches, the comparator and
+the reference hold, with the sequencer's HOLD_EN and the model's decisions
+for +0.85, -0.85, +0.60, -0.50, +0.07, +0.72 and -0.30 V in a row, checks the
+rail. The figures below are from the model (`signoff sim` of model_sndr at
+each corner). The sine has 4096 conversions at bin 2039 (4.978 MHz) and -1
+dBFS with noise on (seed 1); DNL and INL come from a ramp of 16 conversions
+a code with noise off.
 
 .. list-table::
    :header-rows: 1
@@ -505,38 +549,72 @@ conversions a code with noise off.
      - ss_cold
      - ff_hot
    * - SNDR (dB)
-     - 55.53
-     - 55.65
-     - 55.51
+     - 54.52
+     - 54.61
+     - 54.26
    * - ENOB (bits)
-     - 8.93
-     - 8.95
-     - 8.93
+     - 8.765
+     - 8.780
+     - 8.721
    * - SFDR (dB)
-     - 73.7
-     - 74.9
-     - 74.1
-   * - Largest DNL (LSB)
-     - 3.42
-     - 3.48
-     - 3.49
+     - 57.0
+     - 56.8
+     - 57.1
+   * - Narrowest code less 1 LSB (LSB)
+     - -0.549
+     - -0.549
+     - -0.548
+   * - Widest code less 1 LSB (LSB)
+     - 0.483
+     - 0.481
+     - 0.549
    * - Largest INL (LSB)
-     - 3.52
-     - 3.51
-     - 3.60
+     - 1.571
+     - 1.597
+     - 1.536
+   * - Sampling gain
+     - 0.99860
+     - 0.99876
+     - 0.99849
+   * - Bottom-plate coupling of a side (fF)
+     - 487.4
+     - 487.4
+     - 487.3
+   * - Rail decoupling (pF)
+     - 256.2
+     - 281.6
+     - 230.8
+   * - Hold switch (ohm)
+     - 24.6
+     - 29.5
+     - 20.0
+   * - Decision time, 0.88 mV at 0.2 V common mode (ns)
+     - 1.385
+     - 1.703
+     - 1.211
    * - Comparator noise, estimate (uV rms)
-     - 443
-     - 386
+     - 437
+     - 385
      - 508
+   * - VREFR move from decision 3 to 10, rail check's block run (mV)
+     - 1.17
+     - 1.13
+     - 1.19
+   * - Model's VREFR less the block run's, decisions 3 to 10 (mV)
+     - 0.32
+     - 0.46
+     - 0.22
 
-The comparator noise estimate (443, 386 and 508 uV rms) is above the plan's
-350 uV, and VREFR sits about 8.6 mV below its sampling value at decisions 1 to
-3. Near the ends of the range the two sides' unswitched capacitance differs
-by up to 432 units, so that dip moves the top plates at decisions that have
-no redundancy; the model's ramp then shows DNL of up to 3.4 LSB and 51
-missing codes near the ends at tt. These are model figures, not checked on
-the transistors. The spectrum and the ramp's DNL and INL at tt are plotted
-below.
+The comparator noise estimate is above the plan's 350 uV. With the hold
+switch open from decision 3 to decision 10, VREFR still moves by up to 1.19
+mV in that span, since each falling group draws on the rail through its
+coupling to the plates still raised; the model's ramp has no missing code.
+The largest difference between the model's VREFR and the block run's is
+that of the first conversion at ss_cold, which the model makes after its
+wake-up and the block run from its operating point. The spectrum and the
+ramp's DNL and INL at tt below come from the clean-clone run of 24 December
+2026, with the earlier model that took VREFR at each decision from one +0.85
+V conversion, and were not redrawn.
 
 .. image:: plots/spectrum.png
 
@@ -565,10 +643,10 @@ reset with CLK held high or low. The table below gives its figures.
      - Value
      - Limit
      - From
-   * - Failed checks of the self-checking bench (8 228 084 checks)
+   * - Failed checks of the self-checking bench (8 466 986 checks)
      - 0
      - 0
-     - RTL and model, Icarus, the clean-clone .ci/run of 24 December 2026
+     - RTL and model, Icarus, `make logic_bench`
    * - Outputs unknown after reset (PD high and low, CLK high, low and running)
      - 0
      - 0
@@ -652,13 +730,13 @@ apart, on Metal1 to Metal3, and plates 0.72 um apart in a column.
 The sign-off's pending list (signoff/pending) holds every figure not met,
 with its reason. The main items are listed below.
 
-- Model match at ss_cold and ff_hot: 2 LSB against 1 LSB; tt agrees
-  exactly. At ff_hot the whole circuit converts +0.6 V to 864 and the model
-  to 862; at ss_cold the circuit converts one input near -0.85 V to 17
-  where its neighbours give 15. The +0.6 V code is also the conversion row's
-  worst error at ff_hot (1.977 LSB, within 3 LSB).
-- Reference ripple: the model's DNL of up to 3.4 LSB and missing codes near
-  the ends of the range (section 5.4).
+- Reference ripple: VREFR moves by up to 1.19 mV from decision 3 to
+  decision 10, and the model's SNDR of 54.26 to 54.61 dB stands 0.3 to 0.6
+  dB above the 54 dB row; with the rail held at VREF the model gives 58.4 dB
+  at tt (section 5.4).
+- Start from an empty VREFH: the 32 wake-up cycles leave the rail several
+  mV low into the first conversions after power-up at ss_cold; no row
+  covers it.
 - Budgets of the plan that the blocks miss, each within its row: comparator
   noise, input capacitance in evaluation and decision time at mid common
   mode, reference current, whole-circuit CPU time and sampling-switch edge

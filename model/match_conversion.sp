@@ -81,6 +81,15 @@ CL9   dout9  0 3f
 CLD   done   0 3f
 
 * -----------------------------------------------------------------------------
+* Reference decoupling charged
+* -----------------------------------------------------------------------------
+* The circuit starts with VREFH and VREFR at VREF, as the model does. From an
+* operating point with both reference switches open they start at 0.40 to
+* 0.79 V, and the 32 cycles of wake-up leave the rail low by several mV into
+* the first conversions at ss_cold.
+.ic v(xadc.vrefh)={vref} v(xadc.vrefr)={vref}
+
+* -----------------------------------------------------------------------------
 * Run
 * -----------------------------------------------------------------------------
 * The whole circuit runs at reltol 1e-3. On the conversion bench at tt it gave

@@ -50,10 +50,13 @@ clean clone, except where a `signoff sim` run or `make mismatch` is named.
 | droop over 50 us | at most 0.9 mV | 0.072 mV (1.14 V); -0.192 mV, a rise (1.26 V) | ff_hot | extracted CDAC, schematic blocks |
 | pd_current (stretch) | at most 2 uA | 0.102, 0.017, 0.560 uA | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks |
 | analog_power (stretch) | at most 0.7 mW | 0.0780 mW (VDD 46.0 uA, VREF 25.4 uA) | tt | extracted CDAC, schematic blocks |
-| sndr, near-Nyquist sine, -1 dBFS | at least 54 dB | 55.56, 55.78, 55.51 dB | tt, ss_cold, ff_hot | model with block parameters of the corner |
-| sndr_stretch | at least 57 dB | 55.56, 55.78, 55.51 dB (missed) | tt, ss_cold, ff_hot | model |
-| model_match, six DC inputs | at most 1 LSB | 0, 2, 2 LSB (missed at ss_cold and ff_hot) | tt, ss_cold, ff_hot | model against extracted CDAC, schematic blocks |
-| logic_bench, failed checks | 0 | 0 of 8 228 084 checks | tt | sequencer RTL and model, Icarus |
+| sndr, near-Nyquist sine, -1 dBFS | at least 54 dB | 54.52, 54.61, 54.26 dB (`signoff sim`) | tt, ss_cold, ff_hot | model with block parameters of the corner |
+| sndr_stretch | at least 57 dB | 54.52, 54.61, 54.26 dB (missed, `signoff sim`) | tt, ss_cold, ff_hot | model |
+| dnl_min (own row), narrowest code less 1 LSB | at least -0.9 LSB | -0.549, -0.549, -0.548 LSB (`signoff sim`) | tt, ss_cold, ff_hot | model's ramp |
+| dnl_max (own row), widest code less 1 LSB | at most 0.75 LSB | 0.483, 0.481, 0.549 LSB (`signoff sim`) | tt, ss_cold, ff_hot | model's ramp |
+| inl_max (own row), end-point INL | at most 2 LSB | 1.571, 1.597, 1.536 LSB (`signoff sim`) | tt, ss_cold, ff_hot | model's ramp |
+| model_match, six DC inputs | at most 1 LSB | 0, 0, 1 LSB (`signoff sim`) | tt, ss_cold, ff_hot | model against extracted CDAC, schematic blocks |
+| logic_bench, failed checks | 0 | 0 of 8 466 986 checks (`make logic_bench`) | tt | sequencer RTL and model, Icarus |
 | logic_reset, unknown outputs | 0 | 0 | tt | sequencer RTL, Icarus |
 | route_violations | 0 | 0 | flow's own corners | routed sequencer |
 | slack_slow, 5 % derate | at least 0 ns | 0.110 ns | slow library, 1.08 V, 125 C | routed sequencer |
@@ -131,8 +134,8 @@ lists them with the ngspice analysis time of the clean-clone sign-off run, on
 | pd_current | whole circuit at -0.85 V: PD rises while the fourth conversion tracks and RST_N falls nine cycles later; supply and VREF current in the last microsecond of five, and the top plates from PD rising to the end | 108, 111, 113 (tt, ss_cold, ff_hot at 95 C) |
 | power | whole circuit, VDD and VREF power over the last ten of twelve conversions at 10 MS/s | 276 (tt) |
 | cdac_settle | both CDAC sides with the reference hold, the sampling switches and the comparator in reset as their load; three conversions (+0.85, -0.85 and +0.07 V) with the routed sequencer's delays; bottom-plate settling error when CMP_CLK rises at a replica comparator, VREFR at each decision, and the window from a DAC output to CMP_CLK at the sequencer's pins | 44, 40, 41 (tt, ss_cold, ff_hot; run by signoff/cdac.toml, which also reruns it at each corner for a planted fault) |
-| model_sndr | command: block runs of the extracted CDAC, the comparator (offset, .noise estimate) and the reference hold at the corner, then the real-number model with a 4096-conversion sine and a ramp | about 2 minutes a corner |
-| model_match | command: the block runs, the conversion bench's sixteen conversions on the whole circuit, and the model with noise off | about 380 s of analysis a corner for the whole circuit |
+| model_sndr | command: block runs at the corner of the extracted CDAC (top-plate and bottom-plate capacitances), the sampling switches (gain), the comparator (offset, .noise estimate, decision time) and the reference hold (decoupling, hold switch); a check of the model's VREFR against a block run of both CDAC sides and the reference hold through seven conversions; then the real-number model with a 4096-conversion sine and a ramp | about 4 minutes a corner (`signoff sim`) |
+| model_match | command: the block runs, the conversion bench's sixteen conversions on the whole circuit, and the model with noise off on the same sixteen inputs | 300 to 340 s of analysis a corner for the whole circuit (`signoff sim`) |
 | logic_bench, logic_reset | command: the sequencer's self-checking bench with the model, and its reset test, in Icarus | about 30 and 2 s |
 | flow | command: the stock OpenROAD flow on the sequencer (flow/run_flow.sh), slack at the slow and fast library corners, the comparator's and the CDAC's windows, the routed delays at the sequencer's pins, route and antenna checks, power from gate-level activity | about 4 minutes |
 | sampling_switch | both sampling switches onto 2.1 pF loads; on-resistance, track error, largest device voltage | 7 to 12 (tt, ss_cold, ff_hot, from `signoff sim` runs); the sign-off skips it, since no row uses it |
