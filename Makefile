@@ -9,7 +9,7 @@ BENCH   ?= conversion
 CORNER  ?= tt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup rtl logic_bench logic_reset layout plots figures rules test signoff sim mismatch crossings flow clean
+.PHONY: setup rtl logic_bench logic_reset layout plots figures rules test signoff sim mismatch crossings ramps flow clean
 
 # -----------------------------------------------------------------------------
 # Tools
@@ -111,6 +111,16 @@ CROSSINGS := ss_cold_hv,ss_hot,ff_hot_lv,ss_pass_bcs,ff_pass_wcs
 crossings: setup rtl layout
 	signoff sim corners/crossings.toml sampling_switch comparator droop --corner $(CROSSINGS) --out build/crossings/blocks
 	signoff sim corners/cdac_crossings.toml cdac_settle --corner $(CROSSINGS) --out build/crossings/cdac
+
+# Whole-circuit staircases against the model, one corner after the other;
+# each run holds two ngspice decks at once.
+RAMP_CORNERS := tt ss_cold
+RAMP_OUT     ?= build/ramps
+
+ramps: setup rtl layout
+	for corner in $(RAMP_CORNERS); do \
+		signoff sim $(CONFIG) ramps --corner $$corner -j 1 --out $(RAMP_OUT)/$$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -136,6 +136,7 @@ lists them with the ngspice analysis time of the clean-clone sign-off run, on
 | logic_bench, logic_reset | command: the sequencer's self-checking bench with the model, and its reset test, in Icarus | about 30 and 2 s |
 | flow | command: the stock OpenROAD flow on the sequencer (flow/run_flow.sh), slack at the slow and fast library corners, the comparator's and the CDAC's windows, the routed delays at the sequencer's pins, route and antenna checks, power from gate-level activity | about 4 minutes |
 | sampling_switch | both sampling switches onto 2.1 pF loads; on-resistance, track error, largest device voltage | 7 to 12 (tt, ss_cold, ff_hot, from `signoff sim` runs); the sign-off skips it, since no row uses it |
+| ramps | command, outside CI (`make ramps`, section 6.3): the block runs and the model's ramp at the corner, then whole-circuit staircases of 0.25 LSB a step through four code regions, against the model at the same inputs | about 1500 s of analysis a region of 70 steps (tt, two decks at once); the sign-off skips it, since no row uses it |
 
 The whole-circuit benches and cdac_settle take the routed sequencer's delays
 from its pins (CLK to CMP_CLK, SAMPLE and the DAC outputs, and the latest Q
@@ -212,7 +213,7 @@ layer and condition with the count and the worst case, and exits as below.
 | 1 | at least one violation |
 | 2 | cannot measure: missing or unreadable file, no such cell, or no Metal1 or other required layer |
 
-## 6 Crossings and mismatch
+## 6 Crossings, mismatch and ramps
 
 ### 6.1 Crossings of the ranges
 
@@ -306,6 +307,68 @@ listed below (mV).
 |---|---|---|
 | ss_cold | 1.16, 1.13, -1.66, 4.25, -1.54, -1.22, 0.89, -0.90, -1.49, 2.17, 2.02, -1.35, 0.65, -1.19, 2.18, -0.50, 0.33, 4.07, -4.35, 0.43, -2.41, 2.97, 0.09, -1.37, -1.62, -1.38, 2.20, 1.68, 3.31, -2.03 | 6.49 (mean 0.22) |
 | ff_hot | 2.49, 3.47, -2.61, 5.44, -2.09, -0.80, 1.87, -1.86, -3.18, 3.67, 2.20, -2.24, -1.23, -2.81, 2.85, 0.18, -0.16, 5.31, -5.36, 0.40, 0.86, 4.37, 0.97, -0.67, -2.53, -1.39, 0.49, 0.09, 5.12, -4.54 | 9.07 (mean 0.28) |
+
+### 6.3 Transistor ramps
+
+`make ramps` runs the ramps bench outside CI, at tt and then at ss_cold,
+with two ngspice decks at once. At the corner it takes the block parameters
+and the model's ramp as model_sndr makes them, and converts four regions of
+codes on the whole circuit: codes 806 to 822 and 936 to 950, and the two
+codes of largest DNL magnitude in the model's ramp outside those, with eight
+codes either side. Two whole-circuit conversions at the model's inputs for a
+region's end codes set its input span, 1.5 codes beyond either end, since the
+circuit's gain differs from the model's by several codes there. Each region
+is then converted on a staircase of 0.25 LSB (0.44 mV) a step, one step a
+conversion after a settling conversion. A step rises over 1 ns from 10 ns
+after a sampling instant, while the sampling switches are open, and the
+measurement fails if an input sampled is not its step or the input moves
+while tracking. The model converts the same sampled inputs with noise off. A
+code's width is its count of steps over four, so widths resolve 0.25 LSB;
+the first and last codes of a staircase are cut and left out.
+
+The table below gives the first run on this tree (`make ramps`, whole
+circuit with the extracted CDAC, schematic blocks and routed delays; model
+with the block parameters of the corner). The hold switch is open from the
+falling edge of cycle 6 to that of cycle 14 in this run.
+
+| Corner | Codes | Chosen by | Missing codes | Widest code | Largest difference from the model |
+|---|---|---|---|---|---|
+| tt | 806 to 822 | fixed | 816 | 815, 2.50 LSB | 7 codes |
+| tt | 936 to 950 | fixed | 944, 945 | 943, 2.75 LSB | 7 codes |
+| tt | 71 to 87 | model, DNL +3.42 LSB at code 79 | 78, 79 | 80, 2.50 LSB | 8 codes |
+| tt | 199 to 215 | model, DNL +2.33 LSB at code 207 | 207 | 208, 2.25 LSB | 7 codes |
+| ss_cold | 806 to 822 | fixed | 816 | 815, 1.75 LSB | 6 codes |
+| ss_cold | 936 to 950 | fixed | 944 | 943, 2.00 LSB | 6 codes |
+| ss_cold | 71 to 87 | model, DNL +2.65 LSB at code 79 | 79 | 80, 2.00 LSB | 6 codes |
+| ss_cold | 199 to 215 | model, DNL +1.82 LSB at code 207 | none; 207 is 0.25 LSB wide | 208, 1.75 LSB | 6 codes |
+
+Every other code of these regions is 0.5 to 1.25 LSB wide at tt and 0.75 to
+1.0 LSB at ss_cold, but for code 934 at 0.25 LSB. Each region of about 70
+steps took about 1500 s of ngspice analysis, and each corner about an hour
+on two cores.
+
+The missing codes lie at the same group boundaries as in the model and in an
+earlier whole-circuit ramp at tt with the hold switch closed through the
+decisions (0.45 mV steps: codes 813 to 815 and 941 to 943 missing, 816 and
+944 3.6 LSB wide), but on the other side of each boundary. With the hold
+switch open, VREFR falls through decisions 3 to 10 as the drivers draw
+charge, where it used to recover from the pin. A decision without redundancy
+then meets a top-plate difference that keeps moving the other way, so the
+wide code lies below the boundary and the missing codes above it. The model
+still has the rail of the closed hold switch, while the whole circuit's
+end-point gain is 3.9 % high at tt with the open hold switch (conversion
+bench, `signoff sim`, this tree, against about 2.5 % with the switch
+closed); the largest-difference column measures that gap of 6 to 8 codes,
+not the linearity.
+
+The bench met two failures on its way. Its first run converted nothing:
+ngspice lowercases the d_cosim path, so a sequencer under a path with
+capitals did not load, and ngspice only warned and ran on without it. The
+bench now copies the sequencer into its run folder, and fails on that warning
+and on a record with fewer conversions than steps. Spans taken from the model
+alone would have missed each region: at the model's inputs for the regions'
+end codes the circuit gave codes 5 to 7 away at tt, which is why the two
+calibration conversions set the spans.
 
 ## 7 Documents
 
