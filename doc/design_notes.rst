@@ -810,21 +810,59 @@ schematic blocks).
    * - At ff_hot the model converts +0.6 V to 862 and the whole circuit to
        864; +0.07 V and +0.85 V differ by 1 LSB. tt and ss_cold agree
        exactly.
-     - The model has no term for the circuit's +0.6 V error at ff_hot, which
-       the conversion row also shows (1.977 LSB); the mechanism is not found.
-     - Open; model_match stands in the pending list with its figure.
+     - The model had neither the sampling gain nor a reference that follows
+       the charge the CDAC draws.
+     - Both terms from block runs at the corner (below): 0, 0 and 1 LSB at
+       tt, ss_cold and ff_hot.
    * - The model's ramp shows a DNL of up to 3.4 LSB and 51 missing codes near
        the ends of the range.
      - VREFR is about 8.6 mV low at decisions 1 to 3 and recovers by decision
        10. Near the ends the two sides' unswitched capacitance differs by up
        to 432 units, so the dip shifts the differential top plate at
        decisions that have no redundancy (3, and 6 to 10).
-     - Open; a stiffer VREFR or redundancy at those decisions. The SNDR row
-       is met at 55.5 dB.
+     - The rail is isolated from the pin through decisions 3 to 10 (section
+       3): no missing code on the model's ramp at any corner.
    * - A quarter of the input pair's gate area, planned as the circuit
        fault, raised the noise estimate only to 810 uV, a marginal SNDR miss.
      - Noise falls with the square root of the area.
      - The fault writes the input pair's width as 1 um instead of 10 um.
+   * - With the CDAC's 964 fF of bottom-plate coupling and 100 pF on the
+       rail, the model with the rail as a capacitance network gave 50.6 dB
+       and 7 missing codes at tt (54.8 dB with the coupling set to zero).
+     - Each falling group draws on the rail through its coupling to the
+       plates still on it, by an amount that depends on the code.
+     - Coupling cut to 487 fF and 250 pF (sections 3 and 4): 54.3 to 54.6 dB,
+       no missing code.
+   * - The model compared codes from a rested rail while the circuit's first
+       compared conversion follows its +0.3 V settling conversion: 3 LSB.
+     - The rail keeps part of each conversion's charge into the next.
+     - The model also converts the settling input and drops its code.
+   * - The model's VREFR was about 0.5 mV off at decision 3.
+     - The 144 um hold switch puts 78 to 96 fC on the rail at each edge.
+     - The charge is measured in a block run of the reference hold and
+       applied by the model at HOLD_EN's edges.
+   * - At ss_cold model_match read 4 LSB: the whole circuit converted
+       -0.85 V to 10, 12, 13 and 13.
+     - The operating point, with both reference switches open, leaves VREFH
+       at 0.40 V (ss_cold), and 32 wake-up cycles do not fill 250 pF through
+       230 ohm.
+     - model_match's deck starts VREFH and VREFR at VREF, as the model
+       does; a start from an empty rail stays open (pending cold_start_rail).
+   * - A block deck starting with SAMPLE low kicked the rail by about 10 mV
+       at the first tracking; starting with SAMPLE high left the boost
+       capacitor empty (0.74 of 1.025 V passed at ss_cold).
+     - The top plates sat at 0 V at the operating point.
+     - SAMPLE starts low and .ic puts the top plates at the first input.
+   * - The whole circuit ran without its sequencer in a run folder under a
+       mixed-case path and
+       gave no conversion.
+     - ngspice lowercases the strings of a netlist, so d_cosim's path to the
+       sequencer changed case.
+     - The sequencer's binary is copied beside the deck under a lower-case
+       relative name.
+   * - Icarus could not read the parameter c_coupling0_1.
+     - Its %d reads an underscore as part of a number.
+     - The names read c_coupling01.
 
 9 Sequencer flow
 ================

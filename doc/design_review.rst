@@ -312,8 +312,7 @@ sequencer, model, flow constraints, benches), the routed sequencer was
 queried with OpenSTA at its library corners, and whole-circuit decks were run
 at tt and ss_cold on the extracted CDAC. The table below lists each finding,
 its fix and its test. Findings W3, W4, W6 and W8 concern the reference rail
-and the model, whose repair follows the sequencer's timing, so their tests
-wait and their items stand in the sign-off pending list.
+and the model, which were repaired after the sequencer's timing.
 
 .. list-table::
    :header-rows: 1
@@ -358,14 +357,27 @@ wait and their items stand in the sign-off pending list.
        plates at decisions without redundancy: missing codes on the model's
        and on a transistor ramp.
      - serious
-     - Waits for the reference rail's repair.
-     - pending item vrefh_ripple
+     - The hold switch is open from the falling edge of cycle 6 to that of
+       cycle 14, so the pin no longer recharges the rail through decisions 3
+       to 10; the bottom-plate coupling is cut from 964 to 487 fF a side and
+       the decoupling raised to 250 pF, so the draws of the groups that fall
+       there move the rail by at most about 1.2 mV. The rail's memory of the
+       previous conversion and the wake-up margin that this costs stand in
+       the pending list (rail_memory).
+     - own rows dnl_min, dnl_max and inl_max on model_sndr's ramp at every
+       corner; transistor ramps through the regions that had missing codes
+       (make ramps, README section 6.3)
    * - W4
      - model_match is 2 LSB at ff_hot; the model lacks the sampling gain and
        the code-dependent reference charge.
      - major
-     - Waits for the model's repair.
-     - model_match (pending)
+     - The model takes the sampling gain from a block run of both sampling
+       switches, the rail as a capacitance network of both CDAC sides (with
+       the bottom-plate coupling) recharged through the hold switch and the
+       pin while HOLD_EN is high, and the comparator's decision time, each
+       from block runs at the corner.
+     - model_match at every corner; model_sndr prints the model's VREFR
+       against a transistor block run of seven conversions
    * - W5
      - Each DAC output was the OR of two registers launched by one edge, so
        either side could show a runt.
@@ -380,8 +392,10 @@ wait and their items stand in the sign-off pending list.
      - The pending item conversion_plus_06 blamed the comparator's input
        capacitance, which a probe did not support.
      - minor
-     - Waits for the model's repair (sampling gain).
-     - pending item conversion_plus_06
+     - The +0.6 V error follows the rail's code-dependent charge, which a
+       capacitive-network analysis reproduces; the sampling gain (0.9986 at
+       tt) is in the model.
+     - conversion rows at every corner; pending item conversion_plus_06
    * - W7
      - The pending item bridge_delays misstated what the CDAC loses.
      - minor
@@ -390,7 +404,9 @@ wait and their items stand in the sign-off pending list.
    * - W8
      - The comparator's noise estimate costs about 2.5 dB of SNDR.
      - minor
-     - Waits for the reference rail's repair.
+     - Not repaired: with the rail modelled as it moves, the model gives 54.3
+       to 54.6 dB, and 55.3 dB at tt without the comparator's noise, so a
+       quieter comparator alone does not reach 57 dB.
      - sndr_stretch (pending item comparator_noise)
    * - W9
      - At ss, 1.14 V and 95 C the comparator takes 2.57 ns for 0.88 mV, over
