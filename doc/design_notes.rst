@@ -854,8 +854,7 @@ schematic blocks).
      - The top plates sat at 0 V at the operating point.
      - SAMPLE starts low and .ic puts the top plates at the first input.
    * - The whole circuit ran without its sequencer in a run folder under a
-       mixed-case path and
-       gave no conversion.
+       mixed-case path and gave no conversion.
      - ngspice lowercases the strings of a netlist, so d_cosim's path to the
        sequencer changed case.
      - The sequencer's binary is copied beside the deck under a lower-case
