@@ -98,6 +98,7 @@ The macro requires the following of the system around it.
 | RST_N falling | only at power-up, before VREF and the inputs are applied, or when PD has been high for at least 8 CLK cycles with CLK running; reset puts every bottom plate on VSS at once, which the park sequence has then done already |
 | RST_N rising | at any time while PD is high; with PD low it starts a wake-up, like PD falling |
 | First DONE after PD falls | about 59.5 cycles (397 ns), from an Icarus simulation of the sequencer RTL |
+| Codes after power-up | not specified yet: the operating point leaves VREFH at 0.40 to 0.79 V, and the first wake-up's 32 cycles of recharge leave the 250 pF rail several mV low into the first conversions (pending item cold_start_rail) |
 
 ## 3 Tools
 
