@@ -326,10 +326,11 @@ while tracking. The model converts the same sampled inputs with noise off. A
 code's width is its count of steps over four, so widths resolve 0.25 LSB;
 the first and last codes of a staircase are cut and left out.
 
-The table below gives the first run on this tree (`make ramps`, whole
-circuit with the extracted CDAC, schematic blocks and routed delays; model
-with the block parameters of the corner). The hold switch is open from the
-falling edge of cycle 6 to that of cycle 14 in this run.
+The table below gives the first run (`make ramps`, whole circuit with the
+extracted CDAC, schematic blocks and routed delays; model with the block
+parameters of the corner). It ran on the reference hold with 100 pF on VREFH
+and the 150 ohm hold switch, open from the falling edge of cycle 6 to that
+of cycle 14, and on the model with a fixed VREFR at each decision.
 
 | Corner | Codes | Chosen by | Missing codes | Widest code | Largest difference from the model |
 |---|---|---|---|---|---|
@@ -357,7 +358,7 @@ then meets a top-plate difference that keeps moving the other way, so the
 wide code lies below the boundary and the missing codes above it. The model
 still has the rail of the closed hold switch, while the whole circuit's
 end-point gain is 3.9 % high at tt with the open hold switch (conversion
-bench, `signoff sim`, this tree, against about 2.5 % with the switch
+bench, `signoff sim`, same circuits, against about 2.5 % with the switch
 closed); the largest-difference column measures that gap of 6 to 8 codes,
 not the linearity.
 
@@ -369,6 +370,56 @@ and on a record with fewer conversions than steps. Spans taken from the model
 alone would have missed each region: at the model's inputs for the regions'
 end codes the circuit gave codes 5 to 7 away at tt, which is why the two
 calibration conversions set the spans.
+
+### 6.4 The +0.6 V conversion
+
+Copies of the conversion bench that also save the top plates, VREFR, CMP_CLK
+and Q (`signoff sim`, extracted CDAC, schematic blocks, routed delays; kept
+out of the project), on the reference hold with 100 pF on VREFH and the 150
+ohm hold switch, show where the conversion row's error at +0.6 V comes from.
+In each run every decision follows the sign of the top-plate difference at its
+CMP_CLK edge, but for two at tt within 0.15 mV of zero, and the sampled
+difference is the input times 0.99847 at ff_hot and 0.99859 at tt, the same
+within 0.00002 at every input, a gain that the end-point correction removes.
+The comparator and the sampling gain are thus not the cause.
+
+The table below compares the error at +0.6 V with the error that VREFR at
+decision 10 alone gives, taking each code as the input over that rail and
+correcting it for offset and end-point gain as the conversion row does. The
+last residue is the top-plate difference at decision 10.
+
+| Hold switch through decisions 3 to 10 | Corner | Code | Error | From VREFR at decision 10 alone | Last residue |
+|---|---|---|---|---|---|
+| closed (sequencer before the hold switch opened) | ff_hot | 864 | +1.977 LSB | +0.377 LSB | -3.95 mV |
+| open | ff_hot | 869 | +2.432 LSB | +2.795 LSB | +1.71 mV |
+| open | tt | 869 | +2.774 LSB | +2.872 LSB | +1.42 mV |
+| open | tt, mismatch sample 4 | 871 | +2.185 LSB | +2.167 LSB | -4.82 mV |
+
+With the hold switch closed the error is a decision without redundancy. At
+decision 6 the top-plate difference is +0.65 mV; VREFR then recovers from
+891.6 to 896.0 mV by decision 10, and since the P side has about two thirds of
+a side's capacitance more lowered than the N side, this moves the difference
+by about -2.9 mV. The last residue is -3.95 mV (2.2 LSB), and the code is 2
+LSB high.
+
+With the hold switch open every residue stays within about 1 LSB, but the
+rail, cut from the pin through decisions 3 to 10, falls with the charge that
+each code draws and keeps part of the previous conversion's fall: VREFR at
+decision 10 is 873 to 885 mV at tt, lowest near 0 V and highest near the
+ends. The code follows the input over that rail, so +0.6 V after +0.07 V
+(876.2 mV) lies about 2.9 LSB above the line through the end groups (883.4 to
+884.0 mV) and -0.5 V (877.6 mV) 1.9 LSB below it. The open hold switch
+therefore does not mend the +0.6 V error: the conversion bench at tt gives
+2.774 LSB, over the 1.5 LSB of conversion_typ, with a gain error of
+3.892 %, and 2.432 LSB at ff_hot.
+
+The mismatch run of the same bench (`signoff sim ... conversion --corner tt
+--samples 4`, same circuits) gives 1.874 to 2.427 LSB over samples 1 to 4.
+Sample 4 adds a comparator offset of about -6 mV at the 0.16 V common mode of
+the last decisions (at +0.6 V decisions 9 and 10 give 1 at -3.1 and -4.8 mV),
+which shifts every code alike and which the offset correction removes; its
++0.6 V error is again the rail's. Sample 4 was not rerun with the hold switch
+closed.
 
 ## 7 Documents
 
