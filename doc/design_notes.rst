@@ -763,6 +763,38 @@ the sequencer in d_cosim).
        ss_cold); 100 ps stays at the typical and fast ones, whose CMP_CLK
        fall (0.27 ns at fast) leaves no room for 130 ps.
 
+The transistor ramps (make ramps) and the probes of the +0.6 V conversion
+met the failures below (whole circuit, extracted CDAC, schematic blocks).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first ramp converted nothing.
+     - ngspice lowercases the d_cosim path, so a sequencer under a path with
+       capitals did not load; ngspice only warned and ran on.
+     - The bench copies the sequencer into its run folder under a relative
+       name and fails on that warning and on a record short of conversions.
+   * - Staircase spans taken from the model alone missed the regions.
+     - The circuit's codes lay 5 to 7 codes from the model's at the model's
+       inputs (a model with a fixed rail).
+     - Two calibration conversions on the circuit set each region's span.
+   * - With the hold switch closed through the decisions, +0.6 V converted to
+       864 at ff_hot (1.977 LSB).
+     - Decision 6, without redundancy, saw +0.65 mV, and VREFR then
+       recovered from 891.6 to 896.0 mV by decision 10, which moved the
+       difference by about -2.9 mV.
+     - The rail isolated through decisions 3 to 10 (section 3).
+   * - With the rail isolated on 100 pF, +0.6 V gave 2.774 LSB at tt and the
+       ramps still missed codes, on the other side of each group boundary.
+     - The isolated rail falls through decisions 3 to 10 by a code-dependent
+       amount that carries into the next conversion (873 to 885 mV at
+       decision 10 at tt).
+     - Coupling cut and 250 pF (sections 3 and 4): 1.226 LSB at tt.
+
 7 Own layout-rule script
 ========================
 
