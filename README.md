@@ -35,36 +35,36 @@ clean clone, except where a `signoff sim` run or `make mismatch` is named.
 
 | Row | Limit | Value | Corner | From |
 |---|---|---|---|---|
-| conversion_typ, code error | at most 1.5 LSB | 0.43 LSB | tt | extracted CDAC, schematic blocks |
-| conversion_corners, code error | at most 3 LSB | 0.43, 1.33, 1.977 LSB | tt, ss_cold, ff_hot | extracted CDAC, schematic blocks |
+| conversion_typ, code error | at most 1.5 LSB | 1.226 LSB | tt | extracted CDAC, schematic blocks |
+| conversion_corners, code error | at most 3 LSB | 1.226, 1.925, 1.593 LSB | tt, ss_cold, ff_hot | extracted CDAC, schematic blocks |
 | comparator_offset, mean and 3 sigma of 30 samples | within 15 mV | 8.12 mV (tt); 7.06 mV (ss_cold, `signoff sim`); 9.98 mV (ff_hot, `signoff sim` with the common-mode sensors at 3 um) | tt; ss_cold, ff_hot | schematic |
 | decide (own row), 0.88 mV at 0.2 V common mode | at most 2.2 ns | 1.39, 1.71, 1.21 ns | tt, ss_cold, ff_hot | schematic |
 | decide_cm06 (own row), 55 mV at 0.6 V common mode | at most 2.2 ns | 1.02, 2.01, 0.69 ns | tt, ss_cold, ff_hot | schematic |
 | decide_mid (own row), 0.88 mV at 0.22 and 0.158 V common mode | at most 2.2 ns | 1.40, 1.72, 1.22 ns | tt, ss_cold, ff_hot | schematic |
-| wakeup, first-code error | at most 3 LSB | 0, 2, 0 LSB | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks |
-| top_plate_low (own row) | at least -0.25 V | 0.041, 0.059, 0.028 V | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks |
-| top_plate_high (own row) | at most 1.14 V | 1.106, 1.099, 1.116 V | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks |
-| reset_plate_low (own row) | at least -0.25 V | -0.053, -0.031, -0.071 V | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks |
-| reset_plate_high (own row) | at most 1.14 V | 1.036, 1.035, 1.036 V | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks |
-| cdac_settle (own row of the CDAC), routed delays | at most 0.25 LSB | 0.0054, 0.0060, 0.0041 LSB (`signoff sim`) | tt, ss_cold, ff_hot | extracted CDAC, schematic blocks |
-| droop over 50 us | at most 0.9 mV | 0.072 mV (1.14 V); -0.192 mV, a rise (1.26 V) | ff_hot | extracted CDAC, schematic blocks |
-| pd_current (stretch) | at most 2 uA | 0.102, 0.017, 0.560 uA | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks |
-| analog_power (stretch) | at most 0.7 mW | 0.0780 mW (VDD 46.0 uA, VREF 25.4 uA) | tt | extracted CDAC, schematic blocks |
-| sndr, near-Nyquist sine, -1 dBFS | at least 54 dB | 54.52, 54.61, 54.26 dB (`signoff sim`) | tt, ss_cold, ff_hot | model with block parameters of the corner |
-| sndr_stretch | at least 57 dB | 54.52, 54.61, 54.26 dB (missed, `signoff sim`) | tt, ss_cold, ff_hot | model |
-| dnl_min (own row), narrowest code less 1 LSB | at least -0.9 LSB | -0.549, -0.549, -0.548 LSB (`signoff sim`) | tt, ss_cold, ff_hot | model's ramp |
-| dnl_max (own row), widest code less 1 LSB | at most 0.75 LSB | 0.483, 0.481, 0.549 LSB (`signoff sim`) | tt, ss_cold, ff_hot | model's ramp |
-| inl_max (own row), end-point INL | at most 2 LSB | 1.571, 1.597, 1.536 LSB (`signoff sim`) | tt, ss_cold, ff_hot | model's ramp |
-| model_match, six DC inputs | at most 1 LSB | 0, 0, 1 LSB (`signoff sim`) | tt, ss_cold, ff_hot | model against extracted CDAC, schematic blocks |
-| logic_bench, failed checks | 0 | 0 of 8 466 986 checks (`make logic_bench`) | tt | sequencer RTL and model, Icarus |
+| wakeup, first-code error | at most 3 LSB | 3, 3, 2 LSB | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks |
+| top_plate_low (own row) | at least -0.25 V | 0.033, 0.052, 0.019 V | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks |
+| top_plate_high (own row) | at most 1.14 V | 1.115, 1.108, 1.125 V | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks |
+| reset_plate_low (own row) | at least -0.25 V | -0.054, -0.033, -0.070 V | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks |
+| reset_plate_high (own row) | at most 1.14 V | 1.035, 1.034, 1.035 V | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks |
+| cdac_settle (own row of the CDAC), routed delays | at most 0.25 LSB | 0.0017, 0.0026, 0.0026 LSB | tt, ss_cold, ff_hot | extracted CDAC, schematic blocks |
+| droop over 50 us | at most 0.9 mV | 0.117 mV (1.14 V); -0.200 mV, a rise (1.26 V) | ff_hot | extracted CDAC, schematic blocks |
+| pd_current (stretch) | at most 2 uA | 0.106, 0.020, 0.568 uA | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks |
+| analog_power (stretch) | at most 0.7 mW | 0.0766 mW (VDD 48.5 uA, VREF 20.4 uA) | tt | extracted CDAC, schematic blocks |
+| sndr, near-Nyquist sine, -1 dBFS | at least 54 dB | 54.52, 54.61, 54.26 dB | tt, ss_cold, ff_hot | model with block parameters of the corner |
+| sndr_stretch | at least 57 dB | 54.52, 54.61, 54.26 dB (missed) | tt, ss_cold, ff_hot | model |
+| dnl_min (own row), narrowest code less 1 LSB | at least -0.9 LSB | -0.549, -0.549, -0.548 LSB | tt, ss_cold, ff_hot | model's ramp |
+| dnl_max (own row), widest code less 1 LSB | at most 0.75 LSB | 0.483, 0.481, 0.549 LSB | tt, ss_cold, ff_hot | model's ramp |
+| inl_max (own row), end-point INL | at most 2 LSB | 1.571, 1.597, 1.536 LSB | tt, ss_cold, ff_hot | model's ramp |
+| model_match, six DC inputs | at most 1 LSB | 0, 0, 1 LSB | tt, ss_cold, ff_hot | model against extracted CDAC, schematic blocks |
+| logic_bench, failed checks | 0 | 0 of 8 466 986 checks | tt | sequencer RTL and model, Icarus |
 | logic_reset, unknown outputs | 0 | 0 | tt | sequencer RTL, Icarus |
 | route_violations | 0 | 0 | flow's own corners | routed sequencer |
-| slack_slow, 5 % derate | at least 0 ns | 0.110 ns | slow library, 1.08 V, 125 C | routed sequencer |
-| comparator_window (own row), 5 % derate | at least 2.58 ns | 2.690 ns | slow library | routed sequencer |
-| dac_settle_window (own row), 5 % derate | at least 2.5 ns | 2.850 ns | slow library | routed sequencer |
-| slack_fast, 5 % derate | at least 0 ns | 0.088 ns | fast library, 1.32 V, -40 C | routed sequencer |
-| logic_power (stretch), 150 MHz | at most 0.7 mW | 0.464 mW | typical library | routed sequencer |
-| total_power_mw (goal), analog and logic | at most 0.7 mW | 0.542 mW | tt, typical library | extracted CDAC, schematic blocks, routed sequencer |
+| slack_slow, 5 % derate | at least 0 ns | 0.143 ns | slow library, 1.08 V, 125 C | routed sequencer |
+| comparator_window (own row), 5 % derate | at least 2.58 ns | 2.723 ns | slow library | routed sequencer |
+| dac_settle_window (own row), 5 % derate | at least 2.5 ns | 2.837 ns | slow library | routed sequencer |
+| slack_fast, 5 % derate | at least 0 ns | 0.096 ns | fast library, 1.32 V, -40 C | routed sequencer |
+| logic_power (stretch), 150 MHz | at most 0.7 mW | 0.463 mW | typical library | routed sequencer |
+| total_power_mw (goal), analog and logic | at most 0.7 mW | 0.540 mW | tt, typical library | extracted CDAC, schematic blocks, routed sequencer |
 
 The whole-circuit rows and cdac_settle take the routed sequencer's delays
 (section 4). The datasheet (doc/datasheet.rst)
@@ -127,13 +127,13 @@ lists them with the ngspice analysis time of the clean-clone sign-off run, on
 
 | Bench | Content | Analysis time (s) |
 |---|---|---|
-| conversion | whole circuit, 16 conversions: a settling one, then -0.85 V, 0 V and +0.85 V as groups of four at 1/8 and 3/8 LSB either side, and -0.5, +0.07 and +0.6 V | 380, 396, 377 (tt, ss_cold, ff_hot) |
+| conversion | whole circuit, 16 conversions: a settling one, then -0.85 V, 0 V and +0.85 V as groups of four at 1/8 and 3/8 LSB either side, and -0.5, +0.07 and +0.6 V | 594, 646, 575 (tt, ss_cold, ff_hot) |
 | comparator | comparator with 2.1 pF source capacitance and its logic load; offset from slow ramps at 0.2 V common mode, decision times at 0.2, 0.6, 0.22 and 0.158 V common mode (the last two about their own thresholds), input capacitance in reset and kickback at both | 1.2 of analysis, 14 of elapsed time a sample, since the analysis time counts only the last of its runs (tt, 30 samples and three nominal runs) |
 | comparator_noise | the comparator's input stage frozen halfway through integration at 0.2 V; .noise weighted by the integration time, an estimate; no row | about 1 (tt, `signoff sim`); the sign-off skips it, since no row uses it |
-| wakeup | whole circuit, three power-downs of 50 us with CLK stopped, each followed by at least eight conversions of -0.72, +0.72 and +0.85 V | 958, 957, 988 (tt, ss_cold, ff_hot at 95 C) |
+| wakeup | whole circuit, three power-downs of 50 us with CLK stopped, each followed by at least eight conversions of -0.72, +0.72 and +0.85 V | 1283, 1327, 1291 (tt, ss_cold, ff_hot at 95 C) |
 | droop | reference hold and both CDAC sides in power-down for 50 us, VREF pin at 0 V; droop from 200 ns after PD rises, after the switch-off step (printed apart as entry_mv, about +1.8 mV); prints each device's current on VREFH | 4.1 and 2.8 (ff_hot at 1.14 and 1.26 V) |
-| pd_current | whole circuit at -0.85 V: PD rises while the fourth conversion tracks and RST_N falls nine cycles later; supply and VREF current in the last microsecond of five, and the top plates from PD rising to the end | 108, 111, 113 (tt, ss_cold, ff_hot at 95 C) |
-| power | whole circuit, VDD and VREF power over the last ten of twelve conversions at 10 MS/s | 276 (tt) |
+| pd_current | whole circuit at -0.85 V: PD rises while the fourth conversion tracks and RST_N falls nine cycles later; supply and VREF current in the last microsecond of five, and the top plates from PD rising to the end | 186, 192, 155 (tt, ss_cold, ff_hot at 95 C) |
+| power | whole circuit, VDD and VREF power over the last ten of twelve conversions at 10 MS/s | 462 (tt) |
 | cdac_settle | both CDAC sides with the reference hold, the sampling switches and the comparator in reset as their load; three conversions (+0.85, -0.85 and +0.07 V) with the routed sequencer's delays; bottom-plate settling error when CMP_CLK rises at a replica comparator, VREFR at each decision, and the window from a DAC output to CMP_CLK at the sequencer's pins | 44, 40, 41 (tt, ss_cold, ff_hot; run by signoff/cdac.toml, which also reruns it at each corner for a planted fault) |
 | model_sndr | command: block runs at the corner of the extracted CDAC (top-plate and bottom-plate capacitances), the sampling switches (gain), the comparator (offset, .noise estimate, decision time) and the reference hold (decoupling, hold switch); a check of the model's VREFR against a block run of both CDAC sides and the reference hold through seven conversions; then the real-number model with a 4096-conversion sine and a ramp | about 4 minutes a corner (`signoff sim`) |
 | model_match | command: the block runs, the conversion bench's sixteen conversions on the whole circuit, and the model with noise off on the same sixteen inputs | 300 to 340 s of analysis a corner for the whole circuit (`signoff sim`) |
@@ -154,19 +154,20 @@ route_*_ns lines); the table below gives its figures in ns.
 
 | Delay at the sequencer's pins | slow | typical | fast |
 |---|---|---|---|
-| CLK rise to CMP_CLK rise | 0.725 | 0.439 | 0.306 |
-| CLK fall to CMP_CLK fall | 0.633 | 0.381 | 0.267 |
-| CLK rise to SAMPLE rise | 2.226 | 1.341 | 0.948 |
-| CLK fall to SAMPLE fall | 0.870 | 0.524 | 0.366 |
-| CLK fall to the latest DAC output | 1.081 | 0.651 | 0.455 |
-| Latest Q at comp_q still captured, from CLK fall | 0.166 | 0.123 | 0.086 |
+| CLK rise to CMP_CLK rise | 0.691 | 0.417 | 0.290 |
+| CLK fall to CMP_CLK fall | 0.604 | 0.363 | 0.253 |
+| CLK rise to SAMPLE rise | 2.230 | 1.344 | 0.950 |
+| CLK fall to SAMPLE fall | 0.883 | 0.532 | 0.372 |
+| CLK fall to the latest DAC output | 1.062 | 0.639 | 0.447 |
+| Latest Q at comp_q still captured, from CLK fall | 0.164 | 0.122 | 0.086 |
 
 The whole-circuit benches run at reltol 1e-3 and set their maximum time step,
 for the reasons in the design notes. They exceed the plan's 300 s of CPU a run.
 The ngspice elapsed times of every run of an earlier clean-clone sign-off
 added up to 9639 s (2.68 CPU-hours) in 63 runs of both configurations,
 faults included; that sum was not taken again. The last clean-clone run of
-.ci/run on this tree took 1446 s in all on 8 cores.
+.ci/run on this tree took 1973 s in all on 8 cores, which two ngspice
+runs of `make ramps` shared for its whole length (25 December 2026).
 
 ## 5 Layout
 
