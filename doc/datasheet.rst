@@ -226,12 +226,13 @@ Unless a row names another run, every figure comes from one whole sign-off
 run (the clean-clone .ci/run of 25 December 2026). "Extracted CDAC" means that the CDAC is the extracted layout
 and every other analog block its transistor schematic, with the sequencer's
 RTL in ngspice's d_cosim, with the routed sequencer's delays at its pins.
-The table's figures come from that run, with the faster comparator, the
-wider CDAC drivers and the sequencer's capture registers beneath comp_q;
-the detail of sections 5.1 to 5.4 (step and droop, wake-up codes, power by
-part, spectrum and linearity) and the plots come from a clean-clone run of
-24 December 2026, before the sequencer was gated and the benches took the
-routed delays, and were not redone.
+The table's figures come from that run, with the rail isolated from the
+pin through decisions 3 to 10, 250 pF on VREFH, the CDAC with 487 fF of
+bottom-plate coupling a side and the model with the rail as a capacitance
+network; the detail of sections 5.1 to 5.4 (step and droop, wake-up codes,
+power by part, spectrum and linearity) and the plots come from a clean-clone
+run of 24 December 2026, before those changes, unless a figure there names
+a later run, and were not redone.
 
 .. list-table::
    :header-rows: 1
@@ -245,15 +246,15 @@ routed delays, and were not redone.
      - From
    * - conversion_typ, code error, six DC inputs
      - at most 1.5 LSB
-     - 0.43
+     - 1.226
      -
      -
      - extracted CDAC
    * - conversion_corners, code error
      - at most 3 LSB
-     - 0.43
-     - 1.33
-     - 1.977
+     - 1.226
+     - 1.925
+     - 1.593
      - extracted CDAC
    * - comparator_offset, mean and 3 sigma of 30 samples
      - within 15 mV
@@ -263,25 +264,25 @@ routed delays, and were not redone.
      - schematic
    * - wakeup, first code after 50 us of power-down, 95 C
      - at most 3 LSB
-     - 0
+     - 3
+     - 3
      - 2
-     - 0
      - extracted CDAC
    * - droop over 50 us, 95 C, VDD 1.14 and 1.26 V
      - at most 0.9 mV
      -
      -
-     - 0.072, -0.192
+     - 0.117, -0.200
      - extracted CDAC
    * - pd_current (stretch), 95 C
      - at most 2 uA
-     - 0.102
-     - 0.017
-     - 0.560
+     - 0.106
+     - 0.020
+     - 0.568
      - extracted CDAC
    * - analog_power (stretch)
      - at most 0.7 mW
-     - 0.0780
+     - 0.0766
      -
      -
      - extracted CDAC
@@ -290,37 +291,37 @@ routed delays, and were not redone.
      - 54.52
      - 54.61
      - 54.26
-     - model, `signoff sim`
+     - model
    * - sndr_stretch
      - at least 57 dB
      - 54.52
      - 54.61
      - 54.26
-     - model, missed, `signoff sim`
+     - model, missed
    * - dnl_min (own row), narrowest code less 1 LSB
      - at least -0.9 LSB
      - -0.549
      - -0.549
      - -0.548
-     - model's ramp, `signoff sim`
+     - model's ramp
    * - dnl_max (own row), widest code less 1 LSB
      - at most 0.75 LSB
      - 0.483
      - 0.481
      - 0.549
-     - model's ramp, `signoff sim`
+     - model's ramp
    * - inl_max (own row), end-point INL
      - at most 2 LSB
      - 1.571
      - 1.597
      - 1.536
-     - model's ramp, `signoff sim`
+     - model's ramp
    * - model_match, six DC inputs
      - at most 1 LSB
      - 0
      - 0
      - 1
-     - model against extracted CDAC, `signoff sim`
+     - model against extracted CDAC
    * - logic_bench, failed checks
      - 0
      - 0
@@ -341,45 +342,45 @@ routed delays, and were not redone.
      - routed sequencer
    * - slack_slow, 5 % derate
      - at least 0 ns
-     - 0.110
+     - 0.143
      -
      -
      - routed sequencer
    * - slack_fast, 5 % derate
      - at least 0 ns
-     - 0.088
+     - 0.096
      -
      -
      - routed sequencer
    * - logic_power (stretch), 150 MHz
      - at most 0.7 mW
-     - 0.464
+     - 0.463
      -
      -
      - routed sequencer
    * - top_plate_low (own row), 95 C
      - at least -0.25 V
-     - 0.041
-     - 0.059
-     - 0.028
+     - 0.033
+     - 0.052
+     - 0.019
      - extracted CDAC
    * - top_plate_high (own row), 95 C
      - at most 1.14 V
-     - 1.106
-     - 1.099
-     - 1.116
+     - 1.115
+     - 1.108
+     - 1.125
      - extracted CDAC
    * - reset_plate_low (own row), 95 C
      - at least -0.25 V
-     - -0.053
-     - -0.031
-     - -0.071
+     - -0.054
+     - -0.033
+     - -0.070
      - extracted CDAC
    * - reset_plate_high (own row), 95 C
      - at most 1.14 V
-     - 1.036
      - 1.035
-     - 1.036
+     - 1.034
+     - 1.035
      - extracted CDAC
    * - decide (own row), 0.88 mV at 0.2 V common mode
      - at most 2.2 ns
@@ -395,14 +396,14 @@ routed delays, and were not redone.
      - schematic
    * - cdac_settle (own row of the CDAC)
      - at most 0.25 LSB
-     - 0.0054
-     - 0.0060
-     - 0.0041
-     - extracted CDAC, routed delays, `signoff sim`
+     - 0.0017
+     - 0.0026
+     - 0.0026
+     - extracted CDAC, routed delays
 
 The own rows decide_mid (1.40, 1.72 and 1.22 ns, at most 2.2 ns),
-comparator_window (2.69 ns, at least 2.58 ns) and dac_settle_window
-(2.85 ns, at least 2.5 ns) are in section 6. The whole-circuit rows
+comparator_window (2.72 ns, at least 2.58 ns) and dac_settle_window
+(2.84 ns, at least 2.5 ns) are in section 6. The whole-circuit rows
 and cdac_settle take the routed sequencer's delays at its pins.
 
 5.1 Reference hold step and droop
