@@ -748,6 +748,11 @@ with its reason. The main items are listed below.
 - Start from an empty VREFH: the 32 wake-up cycles leave the rail several
   mV low into the first conversions after power-up at ss_cold; no row
   covers it.
+- Rail memory: a conversion's charge is not all returned before the next
+  conversion's decisions, so the previous code shifts the gain by up to
+  about 1.1 LSB at full scale (analysis, section 4.1), and the first code
+  after wake-up, which starts from a recharged rail, meets its row at the
+  limit (3, 3 and 2 LSB at tt, ss_cold and ff_hot).
 - Budgets of the plan that the blocks miss, each within its row: comparator
   noise, input capacitance in evaluation and decision time at mid common
   mode, reference current, whole-circuit CPU time and sampling-switch edge
