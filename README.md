@@ -447,6 +447,12 @@ which shifts every code alike and which the offset correction removes; its
 +0.6 V error is again the rail's. Sample 4 was not rerun with the hold switch
 closed.
 
+On this tree (250 pF on VREFH, a hold switch of about 30 ohm and the CDAC
+with 487 fF of bottom-plate coupling) the clean-clone CI run gives +0.6 V
+errors of 1.226, 1.140 and 1.593 LSB at tt, ss_cold and ff_hot, still the
+largest of the bench but for the first -0.85 V conversion at ss_cold. The
+mismatch run was not repeated on this tree.
+
 ## 7 Documents
 
 - doc/datasheet.rst: the macro's datasheet, with its plots in doc/plots made
