@@ -251,14 +251,19 @@ bench from that run (schematic blocks, extracted CDAC for cdac_settle).
 | comparator | decide_cm06_ns, at most 2.5 | 1.28 | 1.08 | 2.20 | 0.84 |
 | comparator | cin_cm02_ff, cin_cm06_ff | 16.1, 16.2 | 16.0, 16.3 | 16.2, 16.4 | 15.8, 16.0 |
 | comparator | kickback_mv | 1.57 | 1.22 | 1.09 | 1.77 |
-| cdac_settle | settle_lsb, at most 0.25 | 0.135 | 0.088 | 0.118 | 0.045 |
-| droop | droop_mv, at most 0.9 | 0.006 | 0.032 | 0.007 | -0.144 (a rise) |
-| droop | entry_mv | 1.19 | 1.75 | 1.39 | 1.49 |
+| cdac_settle | settle_lsb, at most 0.25 | 0.0030 | 0.0031 | 0.0022 | 0.0026 |
+| droop | droop_mv, at most 0.9 | 0.006 | 0.117 | 0.007 | -0.161 (a rise) |
+| droop | entry_mv | 0.73 | 1.10 | 0.86 | 0.93 |
 | sampling_switch | ron_max_ohm | 122 | 160 | 162 | 136 |
 | sampling_switch | device_v_max_other (V) | 1.32 | 1.18 | 1.21 | 1.30 |
 
-The table's runs came before the slow-hot crossing (ss, wcs passives, 1.14 V,
-95 C) was added and before cdac_settle took the routed delays. At the
+The comparator and sampling_switch rows come from runs before the slow-hot
+crossing (ss, wcs passives, 1.14 V, 95 C) was added; the cdac_settle and
+droop rows come from runs on this tree (`signoff sim` with the crossings'
+configurations, extracted CDAC with 487 fF of bottom-plate coupling, 250 pF
+on VREFH), in which the slow-hot crossing gave 0.0066 LSB and -0.072 mV
+(a rise). The comparator, the sampling switch and the sequencer's
+comparator window did not change, so their crossings were not rerun. At the
 slow-hot crossing the comparator takes 2.57 ns (decide_ns), 2.60 ns
 (decide_mid_ns) and 1.77 ns (decide_cm06_ns), and 2.52 to 2.63, 2.56 to 2.70
 and 1.76 to 1.81 ns over 30 fixed-seed mismatch samples, against its 2.5 ns
