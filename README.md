@@ -357,7 +357,36 @@ while tracking. The model converts the same sampled inputs with noise off. A
 code's width is its count of steps over four, so widths resolve 0.25 LSB;
 the first and last codes of a staircase are cut and left out.
 
-The table below gives the first run (`make ramps`, whole circuit with the
+The table below gives the run on this tree (`make ramps`, 25 December 2026,
+whole circuit with the extracted CDAC, schematic blocks and routed delays;
+model with the block parameters of the corner and the rail as a capacitance
+network). The hold switch is open from the falling edge of cycle 6 to that
+of cycle 14, VREFH has 250 pF and the CDAC 487 fF of bottom-plate coupling a
+side. The largest difference from the model falls at the first one or two
+steps of every staircase, which follow the region's calibration conversions
+several codes away on the circuit but not in the model's sequence, so the
+rail's memory of those conversions is not in the model's codes there; the
+last column leaves those two steps out.
+
+| Corner | Codes | Chosen by | Missing codes | Widest, narrowest code | Largest difference from the model | Without the first two steps |
+|---|---|---|---|---|---|---|
+| tt | 806 to 822 | fixed | none | 1.50, 0.50 LSB | 1 code | 1 code |
+| tt | 936 to 950 | fixed | none | 1.50, 0.25 LSB (944) | 2 codes | 1 code |
+| tt | 71 to 87 | model's ramp | none | 1.50, 0.50 LSB | 2 codes | 1 code |
+| tt | 263 to 279 | model's ramp | none | 1.00, 0.50 LSB | 1 code | 1 code |
+| ss_cold | 806 to 822 | fixed | none | 1.25, 0.75 LSB | 3 codes | 1 code |
+| ss_cold | 936 to 950 | fixed | none | 1.25, 0.50 LSB | 4 codes | 1 code |
+| ss_cold | 71 to 87 | model's ramp | none | 1.50, 0.25 LSB | 4 codes | 1 code |
+| ss_cold | 263 to 279 | model's ramp | none | 1.00, 0.50 LSB | 2 codes | 1 code |
+
+The model's own staircase missed code 933 at tt and code 802 at ss_cold at
+these inputs, where the circuit missed none; model_sndr's finer ramp (16
+steps a code) misses none. Each corner took about an hour on two cores.
+
+The earlier run below came before the 250 pF rail, the coupling cut and the
+model's rail network.
+
+The next table gives that first run (`make ramps`, whole circuit with the
 extracted CDAC, schematic blocks and routed delays; model with the block
 parameters of the corner). It ran on the reference hold with 100 pF on VREFH
 and the 150 ohm hold switch, open from the falling edge of cycle 6 to that
