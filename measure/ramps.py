@@ -3,7 +3,6 @@
 # =============================================================================
 
 import os
-import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -15,12 +14,12 @@ from measure.spectrum import ramp_linearity
 from measure.waveform import (MeasurementError, falling_edges, read_table, rising_edges,
                               value_at)
 from model.block_parameters import BlockError, parameters, report, run_ngspice, write_parameters
+from model.match import top_level
 from model.run_model import ModelError, run_model
 from model.sndr import FULL_SCALE_PEAK, RAMP_STEPS_PER_LSB, differential
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches" / "ramp_conversion.sp"
-SEQUENCER = "build/rtl/sar_sequencer_cosim.vvp"
 COLUMNS = ["time", "vin", "sample", "done"] + [f"dout{bit}" for bit in range(10)]
 
 STEPS_PER_LSB = 4
@@ -180,25 +179,6 @@ def largest_difference(model_codes, circuit_codes):
 # -----------------------------------------------------------------------------
 # Whole-circuit runs
 # -----------------------------------------------------------------------------
-def top_level(directory):
-    """The macro's top level beside a copy of the sequencer.
-
-    ngspice lowercases the d_cosim path, so a path with capitals fails to
-    open with no more than a warning; the copy sits in the run folder.
-    """
-    binary = ROOT / SEQUENCER
-    if not binary.is_file():
-        raise MeasurementError(f"{binary} is missing; make rtl builds it")
-    shutil.copyfile(binary, Path(directory) / "sequencer.vvp")
-    text = (ROOT / "circuits" / "sar_adc.sp").read_text()
-    if f"$ROOT/{SEQUENCER}" not in text:
-        raise MeasurementError(f"circuits/sar_adc.sp names no $ROOT/{SEQUENCER}")
-    text = text.replace(f"$ROOT/{SEQUENCER}", "./sequencer.vvp").replace("$ROOT", str(ROOT))
-    path = Path(directory) / "sar_adc.sp"
-    path.write_text(text)
-    return path
-
-
 def write_deck(directory, name, levels, top):
     positive, negative = differential(levels)
     text = TEMPLATE.read_text()

@@ -16,6 +16,7 @@ from model.block_parameters import (BlockError, parameters, report, run_ngspice,
 from model.run_model import ModelError, run_model
 
 ROOT = Path(__file__).resolve().parent.parent
+SEQUENCER = "build/rtl/sar_sequencer_cosim.vvp"
 COMMON_MODE = 0.6
 
 
@@ -25,12 +26,14 @@ def top_level(directory):
     ngspice lowers the case of the netlist's strings, d_cosim's path among
     them, so the binary goes by a lower-case name relative to the run.
     """
-    binary = ROOT / "build" / "rtl" / "sar_sequencer_cosim.vvp"
+    binary = ROOT / SEQUENCER
     if not binary.is_file():
         raise BlockError(f"{binary} is missing; make rtl builds it")
-    shutil.copyfile(binary, Path(directory) / binary.name)
+    shutil.copyfile(binary, Path(directory) / "sequencer.vvp")
     text = (ROOT / "circuits" / "sar_adc.sp").read_text()
-    text = text.replace("$ROOT/build/rtl/" + binary.name, binary.name).replace("$ROOT", str(ROOT))
+    if f"$ROOT/{SEQUENCER}" not in text:
+        raise BlockError(f"circuits/sar_adc.sp names no $ROOT/{SEQUENCER}")
+    text = text.replace(f"$ROOT/{SEQUENCER}", "./sequencer.vvp").replace("$ROOT", str(ROOT))
     path = Path(directory) / "sar_adc.sp"
     path.write_text(text)
     return path
