@@ -229,10 +229,11 @@ RTL in ngspice's d_cosim, with the routed sequencer's delays at its pins.
 The table's figures come from that run, with the rail isolated from the
 pin through decisions 3 to 10, 250 pF on VREFH, the CDAC with 487 fF of
 bottom-plate coupling a side and the model with the rail as a capacitance
-network; the detail of sections 5.1 to 5.4 (step and droop, wake-up codes,
-power by part, spectrum and linearity) and the plots come from a clean-clone
-run of 24 December 2026, before those changes, unless a figure there names
-a later run, and were not redone.
+network. Section 5.2 (power by part) comes from the same run; the detail of
+sections 5.1, 5.3 and 5.4 (step and droop, wake-up codes, spectrum and
+linearity) and the plots come from a clean-clone run of 24 December 2026,
+before those changes, unless a figure there names a later run, and were not
+redone.
 
 .. list-table::
    :header-rows: 1
@@ -268,7 +269,8 @@ a later run, and were not redone.
      - 3
      - 2
      - extracted CDAC
-   * - droop over 50 us, 95 C, VDD 1.14 and 1.26 V
+   * - droop over 50 us, 95 C, VDD 1.14 and 1.26 V, PD with no conversion
+       in progress (droop bench)
      - at most 0.9 mV
      -
      -
@@ -358,6 +360,12 @@ a later run, and were not redone.
      -
      -
      - routed sequencer
+   * - total_power_mw (goal), analog and logic
+     - at most 0.7 mW
+     - 0.540
+     -
+     -
+     - extracted CDAC, routed sequencer
    * - top_plate_low (own row), 95 C
      - at least -0.25 V
      - 0.033
@@ -410,10 +418,16 @@ and cdac_settle take the routed sequencer's delays at its pins.
 ---------------------------------
 
 When PD opens the hold switch, its charge injection lifts VREFH by a hold
-step, and the droop then follows over 50 us of power-down. The droop row
-measures from 200 ns after PD rises; the step and the droop are given side
-by side below (droop bench, ff_hot at 95 C, extracted CDAC, the clean-clone .ci/run of 24 December 2026). The
-wake-up row covers both, since the first code after power-down sees the sum.
+step, and the droop then follows over 50 us of power-down. The droop bench
+enters power-down with no conversion in progress: every bottom plate is on
+VSS, HOLD_EN and RAIL_EN are high, and the VREF source turns to 0 V behind
+its 200 ohm 10 ns after PD rises. The droop row measures from 200 ns after
+PD rises; the step and the droop are given side by side below (droop bench,
+ff_hot at 95 C, extracted CDAC, the clean-clone .ci/run of 24 December
+2026). The wake-up row covers both, since the first code after power-down
+sees the sum. PD may also rise during a conversion, while the hold switch is
+open and the decisions have drawn VREFR down; the droop then starts from
+that rail, and the droop bench does not cover it.
 
 .. list-table::
    :header-rows: 1
@@ -438,11 +452,12 @@ below against the mean of their last three (wakeup bench, the clean-clone .ci/ru
 5.2 Power
 ---------
 
-The power at 10 MS/s, typical corner and 27 C, is given by part below. The
-analog parts come from the power bench (whole circuit, extracted CDAC), the
-comparator's share from the comparator bench's charge per decision, and the
-sequencer's from the flow's power report on the routed netlist at the
-typical library corner with the activity of conversions.
+The power at 10 MS/s, typical corner and 27 C, is given by part below, from
+the clean-clone .ci/run of 25 December 2026. The analog parts come from the
+power bench (whole circuit, extracted CDAC, over the last ten of twelve
+conversions), and the sequencer's from the flow's power report on the
+routed netlist at the typical library corner with the activity of 40
+conversions.
 
 .. list-table::
    :header-rows: 1
@@ -450,24 +465,20 @@ typical library corner with the activity of conversions.
    * - Part
      - Power (uW)
      - Source
-   * - Analog from VDD (39.1 uA), comparator and switches included
-     - 46.9
-     - power bench, the clean-clone .ci/run of 24 December 2026
-   * - Reference from VREF (24.6 uA)
-     - 22.1
-     - power bench, the clean-clone .ci/run of 24 December 2026
-   * - Comparator, part of the VDD figure (318 fJ a decision, 11 decisions)
-     - 35
-     - comparator bench, tt
+   * - Analog from VDD at 1.2 V (48.5 uA), comparator and switches included
+     - 58.2
+     - power bench
+   * - Reference from VREF at 0.9 V (20.4 uA)
+     - 18.4
+     - power bench
    * - Sequencer, routed, 150 MHz
-     - 1066
-     - flow bench, `signoff sim`
-   * - Total
-     - 1135
-     - against 700 uW
+     - 463
+     - flow bench
+   * - Total, analog and logic (total_power_mw)
+     - 540
+     - at most 700 uW
 
-The sequencer's power misses the plan's 300 uW by a wide margin, so the total
-power stands above the specification's 0.7 mW; section 8 lists it.
+The total of 0.540 mW is within the specification's 0.7 mW.
 
 5.3 Input range
 ---------------
@@ -645,7 +656,10 @@ same rail on both sides, so a late Q cannot set the code apart from the DAC.
 The falling-edge clock gates are plain gates of the inverted clock with
 enables from rising-edge registers; the comparator clock gate and the park
 and wake-up gates are latches reset by RST_N, so every output is known in
-reset with CLK held high or low. The table below gives its figures.
+reset with CLK held high or low. The table below gives its figures; the
+routed ones come from a `signoff sim` run of the flow bench on the sources
+of the clean-clone .ci/run of 25 December 2026, and its slack, windows and
+power equal that run's.
 
 .. list-table::
    :header-rows: 1
@@ -663,34 +677,34 @@ reset with CLK held high or low. The table below gives its figures.
      - 0
      - RTL, Icarus, the clean-clone .ci/run of 24 December 2026
    * - Cells, cell area
-     - 574 cells, 8789 um2 in a 12 576 um2 core
+     - 514 cells, 8297 um2 in a 12 576 um2 core
      -
-     - routed, flow bench on this tree
+     - routed, flow bench, `signoff sim` of 25 December 2026
    * - Detailed-route and antenna violations
      - 0
      - 0
-     - routed, flow bench on this tree
+     - routed, flow bench, `signoff sim` of 25 December 2026
    * - Worst slack, slow library corner (1.08 V, 125 C), 5 % derate
-     - +0.110 ns (setup); hold +0.217 ns
+     - +0.143 ns (setup); hold +0.233 ns
      - at least 0
-     - routed, flow bench on this tree
+     - routed, flow bench, `signoff sim` of 25 December 2026
    * - Worst slack, fast library corner (1.32 V, -40 C), 5 % derate
-     - +0.583 ns (setup); hold +0.088 ns
+     - +0.576 ns (setup); hold +0.096 ns
      - at least 0
-     - routed, flow bench on this tree
+     - routed, flow bench, `signoff sim` of 25 December 2026
    * - Comparator window, slow library corner
-     - 2.69 ns
+     - 2.72 ns
      - at least 2.58 ns (own row)
-     - routed, flow bench on this tree
+     - routed, flow bench, `signoff sim` of 25 December 2026
    * - CDAC settling window, slow library corner
-     - 2.85 ns
+     - 2.84 ns
      - at least 2.5 ns (own row)
-     - routed, flow bench on this tree
+     - routed, flow bench, `signoff sim` of 25 December 2026
    * - Power at 150 MHz, typical library, activity of 40 conversions
-     - 0.464 mW (sequential 0.190, clock network 0.205, combinational
-       0.069 mW)
+     - 0.463 mW (sequential 0.193, clock network 0.205, combinational
+       0.065 mW)
      - 0.7 mW (stretch row); 0.7 mW with the analog power (goal)
-     - routed, flow bench on this tree
+     - routed, flow bench, `signoff sim` of 25 December 2026
 
 The flow's constraints state what the analog blocks need. CMP_CLK is a
 generated clock on its port. Q is timed from CMP_CLK rising with the macro's

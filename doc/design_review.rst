@@ -304,6 +304,7 @@ listed in the sign-off pending list.
        alone. RST_N resets every clock-gate latch.
      - reset test with CLK held high; logic bench with PD stepped by 20 ps
        across the edge that ends cycle 14
+
 4 Findings of the whole specification built
 ===========================================
 
@@ -419,3 +420,10 @@ and the model, which were repaired after the sequencer's timing.
        tightened to 2.2 ns, the share the routed sequencer leaves it.
      - make crossings; decide, decide_mid, decide_cm06 (2.2 ns);
        comparator_window
+   * - W10
+     - The datasheet gave an old run's sequencer power and a missed power
+       row; its droop named no power-down condition.
+     - minor
+     - Power from the sign-off run; droop rows name PD with no conversion in
+       progress.
+     - total_power_mw; droop bench

@@ -47,7 +47,7 @@ clean clone, except where a `signoff sim` run or `make mismatch` is named.
 | reset_plate_low (own row) | at least -0.25 V | -0.054, -0.033, -0.070 V | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks |
 | reset_plate_high (own row) | at most 1.14 V | 1.035, 1.034, 1.035 V | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks |
 | cdac_settle (own row of the CDAC), routed delays | at most 0.25 LSB | 0.0017, 0.0026, 0.0026 LSB | tt, ss_cold, ff_hot | extracted CDAC, schematic blocks |
-| droop over 50 us | at most 0.9 mV | 0.117 mV (1.14 V); -0.200 mV, a rise (1.26 V) | ff_hot | extracted CDAC, schematic blocks |
+| droop over 50 us, PD with no conversion in progress (droop bench) | at most 0.9 mV | 0.117 mV (1.14 V); -0.200 mV, a rise (1.26 V) | ff_hot | extracted CDAC, schematic blocks |
 | pd_current (stretch) | at most 2 uA | 0.106, 0.020, 0.568 uA | tt, ss_cold, ff_hot at 95 C | extracted CDAC, schematic blocks |
 | analog_power (stretch) | at most 0.7 mW | 0.0766 mW (VDD 48.5 uA, VREF 20.4 uA) | tt | extracted CDAC, schematic blocks |
 | sndr, near-Nyquist sine, -1 dBFS | at least 54 dB | 54.52, 54.61, 54.26 dB | tt, ss_cold, ff_hot | model with block parameters of the corner |
@@ -131,7 +131,7 @@ lists them with the ngspice analysis time of the clean-clone sign-off run, on
 | comparator | comparator with 2.1 pF source capacitance and its logic load; offset from slow ramps at 0.2 V common mode, decision times at 0.2, 0.6, 0.22 and 0.158 V common mode (the last two about their own thresholds), input capacitance in reset and kickback at both | 1.2 of analysis, 14 of elapsed time a sample, since the analysis time counts only the last of its runs (tt, 30 samples and three nominal runs) |
 | comparator_noise | the comparator's input stage frozen halfway through integration at 0.2 V; .noise weighted by the integration time, an estimate; no row | about 1 (tt, `signoff sim`); the sign-off skips it, since no row uses it |
 | wakeup | whole circuit, three power-downs of 50 us with CLK stopped, each followed by at least eight conversions of -0.72, +0.72 and +0.85 V | 1283, 1327, 1291 (tt, ss_cold, ff_hot at 95 C) |
-| droop | reference hold and both CDAC sides in power-down for 50 us, VREF pin at 0 V; droop from 200 ns after PD rises, after the switch-off step (printed apart as entry_mv, about +1.8 mV); prints each device's current on VREFH | 4.1 and 2.8 (ff_hot at 1.14 and 1.26 V) |
+| droop | reference hold and both CDAC sides in power-down for 50 us, entered with no conversion in progress (every bottom plate on VSS, HOLD_EN and RAIL_EN high), VREF pin at 0 V; droop from 200 ns after PD rises, after the switch-off step (printed apart as entry_mv, about +1.8 mV); prints each device's current on VREFH | 4.1 and 2.8 (ff_hot at 1.14 and 1.26 V) |
 | pd_current | whole circuit at -0.85 V: PD rises while the fourth conversion tracks and RST_N falls nine cycles later; supply and VREF current in the last microsecond of five, and the top plates from PD rising to the end | 186, 192, 155 (tt, ss_cold, ff_hot at 95 C) |
 | power | whole circuit, VDD and VREF power over the last ten of twelve conversions at 10 MS/s | 462 (tt) |
 | cdac_settle | both CDAC sides with the reference hold, the sampling switches and the comparator in reset as their load; three conversions (+0.85, -0.85 and +0.07 V) with the routed sequencer's delays; bottom-plate settling error when CMP_CLK rises at a replica comparator, VREFR at each decision, and the window from a DAC output to CMP_CLK at the sequencer's pins | 44, 40, 41 (tt, ss_cold, ff_hot; run by signoff/cdac.toml, which also reruns it at each corner for a planted fault) |
